@@ -1,0 +1,12 @@
+# ==============================================================================
+# cells : one module a primitive or block
+# ==============================================================================
+import importlib
+
+CELLS = ("unit_switch", "ptap_ring", "nwell_ring")
+
+
+def module(name):
+    if name not in CELLS:
+        raise KeyError(f"unknown cell '{name}'; cells are {', '.join(CELLS)}")
+    return importlib.import_module(f"tahlib.cells.{name}")

@@ -1,0 +1,39 @@
+# tahlib
+
+tahlib is a Python library of SKY130 layout primitives drawn with klayout.db, and of blocks built from them. Every cell has a layout generator, a SPICE schematic written apart from the layout, testbenches, and sign-off of DRC, LVS, extraction and its specification over corners and mismatch. The proving block is a clocked digital LDO in the cell-based style of the OpenFASoC generator.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine, from a clone of this repository.
+
+```
+make          # build every layout and netlist from source, then sign them off
+make test     # run the tests
+```
+
+`make` creates a Python environment in `build/venv` on its first run. `python -m tahlib build CELL` writes one layout to `build/gds/CELL.gds`, and `make clean` removes everything generated.
+
+## Required tools
+
+The tools below must be on the machine. They are not installed by the Makefile.
+
+| tool | use |
+|------|-----|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification |
+| ngspice 45 | benches |
+| Magic, Netgen, KLayout | called by `signoff` |
+| SKY130 kit in `$PDK_ROOT/sky130A` | models, rules and cells |
+| Python 3.10 or later with `venv` | generators and tests |
+
+A cell or block is signed off only where the last line of `signoff run signoff/NAME.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| path | contents |
+|------|----------|
+| `tahlib/` | technology layer, drawing helpers, devices and cells |
+| `netlists/` | schematics, typed out by `netlists/generate.py` from each cell's parameter table |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | configurations, locked limits and the pending list |
+| `doc/` | datasheets and the design review table |
+| `tests/` | pytest tests and their inputs |
