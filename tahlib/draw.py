@@ -41,6 +41,11 @@ class Rect:
         dy = dx if dy is None else dy
         return Rect(snap(self.x0 - dx), snap(self.y0 - dy), snap(self.x1 + dx), snap(self.y1 + dy))
 
+    def widened(self, least):
+        """Grown about its centre until both sides are at least least."""
+        return self.grow(tech.snap_up(max(0.0, least - self.width) / 2),
+                         tech.snap_up(max(0.0, least - self.height) / 2))
+
     def moved(self, dx, dy):
         return Rect(snap(self.x0 + dx), snap(self.y0 + dy), snap(self.x1 + dx), snap(self.y1 + dy))
 
@@ -171,10 +176,6 @@ class Canvas:
 
     def rect(self, name, area):
         return self.box(name, area.x0, area.y0, area.x1, area.y1)
-
-    def polygon(self, name, points):
-        pts = [kdb.Point(self._dbu(x), self._dbu(y)) for x, y in points]
-        self.cell.shapes(self.index(name)).insert(kdb.Polygon(pts))
 
     def pin(self, metal, text, area):
         """Pin shape and label on a metal, in the top cell."""

@@ -9,7 +9,6 @@ numbers are those of the same documentation, chapter GDS Layers Information.
 """
 
 import math
-import os
 
 # ------------------------------------------------------------------------------
 # Kit
@@ -28,13 +27,6 @@ def check_kit(name):
     if name not in KITS:
         raise TechError(f"unknown kit '{name}': tahlib draws for {', '.join(KITS)} only")
     return name
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TechError("PDK_ROOT is not set")
-    return root
 
 
 # ------------------------------------------------------------------------------

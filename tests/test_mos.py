@@ -3,10 +3,18 @@
 # ==============================================================================
 import pytest
 
-from conftest import gates, um
 from tahlib.devices import mos
 from tahlib.draw import Canvas
-from tahlib.tech import TechError
+from tahlib.tech import DBU, TechError
+
+
+def gates(canvas):
+    """Gate areas: poly over diffusion, one polygon a finger."""
+    return (canvas.region("poly") & canvas.region("diff")).merged()
+
+
+def um(value):
+    return value * DBU
 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])

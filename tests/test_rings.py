@@ -1,8 +1,6 @@
 # ==============================================================================
 # test_rings.py : closed guard rings and their contacts
 # ==============================================================================
-import math
-
 import klayout.db as kdb
 import pytest
 
@@ -39,16 +37,19 @@ def test_each_ring_one_polygon_one_hole(cell):
 @pytest.mark.parametrize("kind", ["ptap", "ntap"])
 @pytest.mark.parametrize("inner", [Rect(0, 0, 0.5, 0.5), Rect(0, 0, 3.1, 1.27), Rect(0, 0, 7.3, 5.05)])
 def test_contacts_within_one_micron(kind, inner):
-    canvas = Canvas("ring")
-    ring = guard_ring(canvas, kind, inner)
-    points = ring.contacts
-    # walk the centreline: each contact's nearest neighbour along the ring
-    for x, y in points:
-        others = [math.hypot(x - u, y - v) for u, v in points if (u, v) != (x, y)]
-        assert min(others) <= 1.0
+    ring = guard_ring(Canvas("ring"), kind, inner)
     centre = inner.grow(0.205)
-    corners = {(centre.x0, centre.y0), (centre.x1, centre.y0), (centre.x0, centre.y1), (centre.x1, centre.y1)}
-    assert corners <= set(points)
+    sides = [
+        sorted(x for x, y in ring.contacts if y in (centre.y0,)),
+        sorted(x for x, y in ring.contacts if y in (centre.y1,)),
+        sorted(y for x, y in ring.contacts if x in (centre.x0,)),
+        sorted(y for x, y in ring.contacts if x in (centre.x1,)),
+    ]
+    ends = [(centre.x0, centre.x1)] * 2 + [(centre.y0, centre.y1)] * 2
+    for line, (first, last) in zip(sides, ends):
+        assert line[0] == pytest.approx(first) and line[-1] == pytest.approx(last)
+        assert max(b - a for a, b in zip(line, line[1:])) <= 1.0
+    assert len(ring.contacts) == sum(len(line) for line in sides) - 4
 
 
 def test_contact_pitch_along_sides():

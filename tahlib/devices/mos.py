@@ -30,10 +30,6 @@ class Mos:
     nwell: Rect = None
     bbox: Rect = None
 
-    @property
-    def model(self):
-        return tech.DEVICES[self.kind]
-
 
 def check_size(kind, w, l, nf):
     if kind not in ("nfet", "pfet"):
@@ -145,7 +141,7 @@ def mos(canvas, kind, w, l, nf, x=0.0, y=0.0, tie_drains=False):
     implant = canvas.rect("nsdm" if kind == "nfet" else "psdm", diff.grow(rule("implant_enclosure")))
     nwell = None
     if kind == "pfet":
-        nwell = canvas.rect("nwell", diff.grow(rule("pdiff_nwell_enclosure")))
+        nwell = canvas.rect("nwell", diff.grow(rule("pdiff_nwell_enclosure")).widened(rule("nwell_width")))
 
     box = bound([diff, poly_bar, gate_bar, source_bus, drain_bus, implant, nwell,
                  Rect(x, y - rule("poly_endcap"), x, y)] + stripes)

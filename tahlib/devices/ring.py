@@ -11,7 +11,7 @@ TAP_WIDTH = 0.41         # licon.7 enclosure on both sides, so corners need no c
 LI_WIDTH = 0.33          # li.5 enclosure on both sides
 MET1_WIDTH = 0.29        # m1.5 enclosure on both sides
 CONTACT_PITCH = 0.50     # half the plan's 1 um, and above the mcon pitch of 0.36
-CLEARANCE = 0.20        # device outline, implant included, to the tap
+CLEARANCE = 0.20         # device outline, implant included, to the tap
 
 
 @dataclass
@@ -59,7 +59,7 @@ def tap(canvas, kind, area):
     canvas.rect("psdm" if kind == "ptap" else "nsdm", area.grow(rule("implant_enclosure")))
     via_stack(canvas, "tap", "met1", area)
     if kind == "ntap":
-        canvas.rect("nwell", area.grow(rule("tap_nwell_enclosure")))
+        canvas.rect("nwell", area.grow(rule("tap_nwell_enclosure")).widened(rule("nwell_width")))
     return area
 
 
