@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gds netlists test signoff review-cases clean
+.PHONY: all build gds netlists test signoff cases clean
 
 all: build signoff
 
@@ -41,13 +41,17 @@ signoff: build
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# Second plan review: cases run once, outside CI
-review-cases: build/review/models.spice
-	ngspice -b tests/cases/review/idle_no_bleed.sp | grep '^ff,'
+# Own probe cases, run outside CI
+cases: build/cases/models_ff.spice build/cases/models_ss.spice
+	@for deck in tests/cases/*/*.sp; do \
+	  out=$$(ngspice -b $$deck 2>&1); \
+	  echo "$$out" | grep -E '^(ff|ss),' || { echo "$$deck: no result"; exit 1; }; \
+	  if echo "$$out" | grep -q -i error; then echo "$$deck: ngspice error"; exit 1; fi; \
+	done
 
-build/review/models.spice:
+build/cases/models_%.spice:
 	mkdir -p $(dir $@)
-	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice ff\n' "$(PDK_ROOT)" > $@
+	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n' "$(PDK_ROOT)" $* > $@
 
 clean:
 	rm -rf build

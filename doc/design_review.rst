@@ -79,5 +79,5 @@ The second review read the plan and the specification without simulating. Each c
      - Fix and cover
    * - 1
      - With no load the plan has no path from VREG to VSS. Once the controller has turned every switch off after an overshoot, array leakage holds VREG up or pulls it towards VIN, and the ``idle`` bench would still pass on its low ``iq_ua``.
-     - ``make review-cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches of release 1, step 1 with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. VREG reaches 1.98 V within 1 ms at 100 C (past 1.9 V after 0.26 ms) and moves 1.3 mV in 1 ms at -40 C.
+     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches of release 1, step 1 with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. At 100 C VREG rises by 100 mV in 0.31 ms and reaches 1.63 V after 1 ms. At -40 C it moves 1.2 mV in 1 ms, so it stays where the overshoot left it.
      - Not built yet (release 2, regulator layout and benches). The regulator needs a bleed from VREG to VSS, counted within the iq limit and stronger than the array's leakage at ff, 100 C and 1.98 V, and the ``idle`` bench must fail unless VREG returns to VREF. Both are held in the ``cell:ldo`` row of the pending list.

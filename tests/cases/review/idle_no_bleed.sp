@@ -3,9 +3,9 @@
 * Second plan review, case 1.  Every switch of a 32-unit array is off (gates at
 * VIN) and VREG starts 150 mV above VREF on the 100 pF that the plan budgets,
 * with no load.  The plan has no other path from VREG, so VREG should stay put
-* or creep up on the array's leakage.  Run by 'make review-cases'.
+* or creep up on the array's leakage.  Run by 'make cases'.
 
-.include ../../../build/review/models.spice
+.include ../../../build/cases/models_ff.spice
 .include ../../../netlists/unit_switch.spice
 
 .param vin=1.98
@@ -58,8 +58,8 @@ echo "ff, -40 C, VIN 1.98 V: VREG from 1.35 V to $&vreg_end_cold V after 1 ms"
 option temp=100
 tran 1u 1m uic
 meas tran vreg_end_hot find v(vreg) at=1m
-meas tran t_vin_hot when v(vreg)=1.9 rise=1
-echo "ff, 100 C, VIN 1.98 V: VREG from 1.35 V to $&vreg_end_hot V after 1 ms, past 1.9 V at $&t_vin_hot s"
+meas tran t_up_hot when v(vreg)=1.45 rise=1
+echo "ff, 100 C, VIN 1.98 V: VREG from 1.35 V to $&vreg_end_hot V after 1 ms, 100 mV up after $&t_up_hot s"
 .endc
 
 .end
