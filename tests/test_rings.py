@@ -61,7 +61,13 @@ def test_contact_pitch_along_sides():
 
 def test_pitch_over_limit_fails():
     with pytest.raises(TechError, match="pitch"):
-        guard_ring(Canvas("ring"), "ptap", Rect(0, 0, 2, 2), pitch=1.05)
+        guard_ring(Canvas("ring"), "ptap", Rect(0, 0, 2, 2), pitch=1.005)
+
+
+def test_pitch_at_limit_passes():
+    ring = guard_ring(Canvas("ring"), "ptap", Rect(0, 0, 2, 2), pitch=1.0)
+    bottom = sorted(x for x, y in ring.contacts if y == ring.contacts[0][1])
+    assert max(b - a for a, b in zip(bottom, bottom[1:])) <= 1.0
 
 
 def test_unknown_ring_kind_fails():
