@@ -130,11 +130,10 @@ def via_stack(canvas, bottom, top, area):
         order = [bottom] + list(STACK)
     else:
         raise TechError(f"a via stack cannot start on '{bottom}'")
-    start = 0
-    end = order.index(top) if top in order else -1
-    if end <= start:
+    end = order.index(top) if top in order else 0
+    if end == 0:
         raise TechError(f"'{top}' is not above '{bottom}'")
-    for index in range(start, end):
+    for index in range(end):
         level = (order[index], order[index + 1])
         inner = area.grow(-enclosure(level))
         cuts = cut_array(canvas, level, inner)

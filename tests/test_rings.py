@@ -6,7 +6,7 @@ import pytest
 
 from tahlib.cells import module
 from tahlib.devices import guard_ring
-from tahlib.devices.ring import contact_centres
+from tahlib.devices.ring import TAP_WIDTH, contact_centres
 from tahlib.draw import Canvas, Rect
 from tahlib.tech import TechError
 
@@ -38,12 +38,12 @@ def test_each_ring_one_polygon_one_hole(cell):
 @pytest.mark.parametrize("inner", [Rect(0, 0, 0.5, 0.5), Rect(0, 0, 3.1, 1.27), Rect(0, 0, 7.3, 5.05)])
 def test_contacts_within_one_micron(kind, inner):
     ring = guard_ring(Canvas("ring"), kind, inner)
-    centre = inner.grow(0.205)
+    centre = inner.grow(TAP_WIDTH / 2)
     sides = [
-        sorted(x for x, y in ring.contacts if y in (centre.y0,)),
-        sorted(x for x, y in ring.contacts if y in (centre.y1,)),
-        sorted(y for x, y in ring.contacts if x in (centre.x0,)),
-        sorted(y for x, y in ring.contacts if x in (centre.x1,)),
+        sorted(x for x, y in ring.contacts if y == centre.y0),
+        sorted(x for x, y in ring.contacts if y == centre.y1),
+        sorted(y for x, y in ring.contacts if x == centre.x0),
+        sorted(y for x, y in ring.contacts if x == centre.x1),
     ]
     ends = [(centre.x0, centre.x1)] * 2 + [(centre.y0, centre.y1)] * 2
     for line, (first, last) in zip(sides, ends):
