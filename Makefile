@@ -4,9 +4,9 @@
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/rings_exceptions.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gds netlists test signoff cases clean
+.PHONY: all build gds netlists test check-rings signoff cases clean
 
 all: build signoff
 
@@ -36,17 +36,30 @@ netlists: $(VENV)/ready
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+check-rings: gds
+	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "check-rings: build/gds holds no GDS"; exit 1; }
+	$(PYTHON) -m tahlib.checks.rings --exceptions signoff/rings_exceptions.toml build/gds/*.gds
+
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 # Own probe cases, run outside CI
-cases: build/cases/models_ff.spice build/cases/models_ss.spice
+cases: build/cases/models_ff.spice build/cases/models_ss.spice build/cases/models_tt.spice gds
 	@for deck in tests/cases/*/*.sp; do \
 	  out=$$(ngspice -b $$deck 2>&1); \
-	  echo "$$out" | grep -E '^(ff|ss),' || { echo "$$deck: no result"; exit 1; }; \
-	  if echo "$$out" | grep -q -i error; then echo "$$deck: ngspice error"; exit 1; fi; \
+	  echo "$$out" | grep -E '^(ff|ss|tt),' || { echo "$$deck: no result"; exit 1; }; \
+	  if echo "$$out" | grep -v '^Circuit:' | grep -q -i -E '(^|[^_])error([^_]|$$)'; then \
+	    echo "$$deck: ngspice error"; exit 1; \
+	  fi; \
+	done
+	@mkdir -p build/cases/mim && cp build/gds/mim_tile.gds build/cases/mim/
+	@cd build/cases/mim && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../../tests/cases/mim/extract_variants.tcl > magic.log 2>&1
+	@for variant in nom hrhc lrlc; do \
+	  grep -E '^C[0-9]+ (BOT VSS|TOP BOT) ' build/cases/mim/mim_tile_$$variant.spice | sed "s/^/$$variant: /" \
+	    || { echo "mim_tile_$$variant.spice: no result"; exit 1; }; \
 	done
 
 build/cases/models_%.spice:

@@ -42,7 +42,7 @@ The plan was reviewed once before design work, and findings R1 to R12 came out o
    * - R7
      - serious
      - ``mim_tile`` is a 2 x 2 array over one shield with its unit spacing as a parameter, so that the fault ``cut_mim_spacing`` has a spacing to cut in release 1.
-     - primitives ``faults`` (fails ``drc``), later ldo ``faults``. Not built yet (release 1, step 2).
+     - primitives ``faults``: ``signoff run signoff/primitives.toml`` plants ``cut_mim_spacing`` (unit spacing 0.8 um) and ``drc`` of ``mim_tile`` fails on four capm.2a violations. The ldo ``faults`` entry is not built yet (release 2, regulator layout).
    * - R8
      - serious
      - Each failing item of a configuration that has run stands on its own pending row, and the lock is narrowed after each first run.

@@ -2,7 +2,7 @@
 Primitives datasheet
 =====================
 
-The primitives are the cells from which the regulator is built. Each is drawn by its generator in ``tahlib/cells/``, and its schematic is typed out from the same parameter table by ``netlists/generate.py``. Every figure below names the run that gave it. The cells ``switch_array``, ``cc_pair``, ``mirror`` and ``mim_tile`` are not drawn yet.
+The primitives are the cells from which the regulator is built. Each is drawn by its generator in ``tahlib/cells/``, and its schematic is typed out from the same parameter table by ``netlists/generate.py``. Every figure below names the run that gave it. The sign-off run is ``signoff run signoff/primitives.toml`` (signoff 1.6c), which extracts with Magic, parasitics "c", and simulates the extracted netlists.
 
 1 unit_switch
 =============
@@ -10,7 +10,7 @@ The primitives are the cells from which the regulator is built. Each is drawn by
 1.1 Design
 ----------
 
-The unit is one pfet_01v8 power switch beside one nfet_01v8 moscap. The switch conducts from VIN to VREG while CTRL is low. The moscap adds gate capacitance on VREG, with its source, drain and body on VSS. Drawn alone, the switch sits inside an n-well ring tied to VIN and the moscap inside a p-tap ring tied to VSS. Inside an array the rings are left out, because the array's own rings enclose every unit.
+The unit is one pfet_01v8 power switch beside one nfet_01v8 moscap. The switch conducts from VIN to VREG while CTRL is low. The moscap adds gate capacitance on VREG, with its source, drain and body on VSS. The switch sits inside an n-well ring tied to VIN and the moscap inside a p-tap ring tied to VSS. ``switch_array`` draws the same devices in rows instead, with one ring around all switches and one around all moscaps (section 2).
 
 The parameters of the representative size are listed below.
 
@@ -23,7 +23,6 @@ switch_nf      2        switch fingers
 cap_w          1.0 um   moscap finger width
 cap_l          0.5 um   moscap gate length
 cap_nf         2        moscap fingers
-rings          true     both guard rings drawn
 =============  =======  =====================================
 
 The pins are labelled on metal in the top cell as follows.
@@ -64,12 +63,213 @@ L (um)   Leakage, ff (nA)    On-current, ss (uA/um)
 0.25     0.0064              42.7
 =======  ==================  ==========================
 
-``tests/cases/crossings/unit_leakage_ff_hot.sp`` repeats the crossing on the schematic of the cell and gives 0.78 nA, inside the limit by 22%. The crossings configuration of the plan is not built yet, so this run is not part of sign-off.
+``tests/cases/crossings/unit_leakage_ff_hot.sp`` repeats the crossing on the schematic of the cell and gives 0.78 nA, inside the limit by 22%. No crossings configuration exists yet, so this run is not part of sign-off.
 
-2 ptap_ring and nwell_ring
+2 switch_array
+==============
+
+2.1 Design
+----------
+
+The array holds ``rows`` by ``columns`` active units with one dummy column at each end of every row, drawn with the sizes of ``unit_switch``. The PMOS switches are placed in rows inside one n-well ring tied to VIN, and the moscaps in rows inside one p-tap ring tied to VSS above it. Each switch row is shifted by one gate pitch from the row below, so the gate wire of every upper switch passes midway between two switches of the lower rows. Every gate runs straight down on met3 to the bottom edge, where the CTRL pins lie left to right at a fixed pitch of 0.92 um (two met2 tracks of sky130_fd_sc_hd). Unit k is in row k mod ``rows``. VREG joins the switch drains and the moscap gates through met2 row bars and a met2 spine on the right. The dummy switches have gate, source and drain on VIN, and the dummy moscaps on VSS, so LVS drops them.
+
+The parameters of the representative size are listed below.
+
+==========  =======  ==========================================
+Parameter   Value    Meaning
+==========  =======  ==========================================
+rows        2        switch rows, and as many moscap rows
+columns     4        active units in each row
+gate_pitch  0.92 um  CTRL pin pitch along the bottom edge
+==========  =======  ==========================================
+
+The pins are labelled on metal in the top cell as follows.
+
+=============  =====  =====================================================
+Pin            Layer  Function
+=============  =====  =====================================================
+CTRL0 - CTRL7  met3   unit gates, active low, at the bottom edge
+VIN            met1   n-well ring, switch sources and bodies
+VREG           met2   spine joining the switch drains and the moscap gates
+VSS            met1   p-tap ring, moscap sources, drains and bodies
+=============  =====  =====================================================
+
+The cell measures 15.92 um by 13.97 um, and the sign-off run reports ``switch_array.area_um2`` as 222.4. LVS matches 32 devices (eight units of two switch and two moscap fingers) and 11 ports. No bench measures the array, since its leakage row is held on ``unit_switch``.
+
+3 cc_pair
+=========
+
+3.1 Design
+----------
+
+The pair has two units a side in the order A B B A, each unit ``nf`` fingers on its own diffusion, with a one-finger dummy at each end. Each side has its own finger width, so that one side can be changed alone. The sources of all four units meet on one met1 bar (S). The drains run on two met3 tracks (DA and DB) that span all four units and drop through via2 onto their own units only, and the gates on two met2 tracks above the gate bars. Both drain tracks have the same length, the same two drops and cross the same four drain buses, and differ only in their height over the diffusion. The pair sits in one p-tap ring, which is the body (VSS). The dummies have gate, source and drain on VSS.
+
+The parameters of the representative size are listed below.
+
+=========  =======  ======================================
+Parameter  Value    Meaning
+=========  =======  ======================================
+w_a        3.0 um   finger width of side A
+w_b        3.0 um   finger width of side B
+l          0.5 um   gate length of both sides
+nf         2        fingers of each unit, two units a side
+=========  =======  ======================================
+
+Each side therefore has four fingers of 3.0/0.5 um, 6 um2 of gate. The pins are listed below.
+
+========  =====  ==============================
+Pin       Layer  Function
+========  =====  ==============================
+DA, DB    met3   drains of sides A and B
+GA, GB    met2   gates of sides A and B
+S         met1   common source
+VSS       met1   p-tap ring, the body
+========  =====  ==============================
+
+The cell measures 13.26 um by 6.50 um, and the sign-off run reports ``cc_pair.area_um2`` as 86.19.
+
+3.2 Offset
+----------
+
+The ``pair`` bench biases the pair with a 20 uA tail source, holds both drains at VIN, and servoes the differential gate voltage about {vcm} until the two drain currents are equal. It prints the gate difference as ``vos_mv``. The servo gain of 1e8 V/A against a transconductance of 0.2 mS a side (an op run of the schematic at tt with both gates at 1.2 V) gives a loop gain of 2e4, so the servo leaves about 0.005% of the offset as error. The table gives the 40 fixed-seed samples at tt and a common mode of 1.2 V from the sign-off run, with the mean and extremes taken from the same run's logs.
+
+================  ================  =========
+Figure            Value             Limit
+================  ================  =========
+sigma             2.49 mV           4 mV
+mean              -0.02 mV
+least, greatest   -6.38, 3.44 mV
+================  ================  =========
+
+The same 40 samples on the schematic (``signoff sim signoff/primitives.toml pair --schematic``) gave a sigma of 2.42 mV.
+
+The sky130 model gives nfet_01v8 only a threshold mismatch, 3.356 mV um / sqrt(W L) for each device, times the geometry factor (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999) with W and L in um. For a 3.0/0.5 um finger this is 2.740 mV x 1.215 = 3.33 mV. Four fingers a side give 3.33/2 = 1.66 mV a side and 1.66 x sqrt(2) = 2.35 mV for the pair. The extracted sigma of 2.49 mV is 6% above this, within the 11% standard error of a 40-sample sigma.
+
+4 mirror
+========
+
+4.1 Design
+----------
+
+The mirror has ``ref_units`` diode-connected reference units in the middle and ``ratio`` times as many output units split evenly on both sides (O R O at a ratio of 2), each unit ``nf`` fingers on its own diffusion, with a one-finger dummy at each end. All gates rise to one met2 rail (IN), which is joined to the reference drains. The output drains run on one met3 track (OUT). Every source, the dummies and the p-tap ring are on VSS. A ratio whose output units cannot be split evenly is refused by the generator.
+
+The parameters of the representative size are listed below.
+
+=========  =======  ==========================================
+Parameter  Value    Meaning
+=========  =======  ==========================================
+w          1.0 um   finger width
+l          4.0 um   gate length
+nf         2        fingers of each unit
+ref_units  1        units of the reference
+ratio      2        output units for each reference unit
+=========  =======  ==========================================
+
+The pins are listed below.
+
+======  =====  ===============================================
+Pin     Layer  Function
+======  =====  ===============================================
+IN      met2   reference drain and all gates
+OUT     met3   output drain
+VSS     met1   p-tap ring, sources and body
+======  =====  ===============================================
+
+The cell measures 39.01 um by 4.00 um, and the sign-off run reports ``mirror.area_um2`` as 156.04.
+
+4.2 Ratio error
+---------------
+
+The ``mirror`` bench drives 10 uA into IN, holds OUT at 0.9 V and prints ``ratio_error_pct``, the output current against twice 10 uA. The ratio in the bench must equal the cell's ratio, which a test holds. The size was chosen from the runs below, each 40 samples at tt on the schematic (``signoff sim signoff/primitives.toml mirror --schematic``). Because only the threshold mismatches, a wider finger buys little, since it lowers the overdrive and raises gm/Id.
+
+=============  ====  ===========  =================
+Finger (um)    nf    Sigma (%)    Band (%)
+=============  ====  ===========  =================
+1.0/2.0        2     1.88         -5.60 to 5.69
+1.0/4.0        2     0.88         -2.94 to 2.36
+2.0/4.0        2     0.84         -2.41 to 2.64
+1.0/4.0        4     0.78         -2.30 to 2.38
+1.5/6.0        2     0.56         -1.84 to 1.51
+1.0/8.0        2     0.44         -1.71 to 0.93
+=============  ====  ===========  =================
+
+The chosen 1.0/4.0 um finger gives, in the sign-off run at tt over 40 samples, a mean of -0.20%, a sigma of 0.78% and a band (mean +/- 3 sigma) of -2.56% to 2.15% against +/-5%.
+
+Without mismatch, ``signoff sim signoff/primitives.toml mirror --samples 0`` gives -0.223% at tt, -0.334% at ss_hot and -0.134% at ff_cold on the extracted netlist. This error comes from the drain voltages, because the reference sits at V(IN) and the output at 0.9 V. ``tests/cases/primitives/mirror_gds.sp`` (run by ``make cases``) gives V(IN) = 0.990 V, and gds = 0.130 uS at Id = 4.99 uA for one output finger at tt. The estimate (0.9 - 0.990) x 0.130 / 4.99 = -0.234% agrees with the -0.223% of the same deck's op run and of the extracted netlist.
+
+5 mim_tile
+==========
+
+5.1 Design
+----------
+
+The tile is a 2 x 2 array of sky130_fd_pr__cap_mim_m3_1 units on one met3 bottom plate, which encloses the capm by 0.14 um and widens by 1 um on the left for its pin. Each top plate goes up through via3 to one met4 plate over all four units. A met2 shield tied to VSS covers the bottom plate grown by 1 um on every side, with no opening. The unit spacing is a parameter.
+
+The parameters of the representative size are listed below.
+
+=========  =======  ============================================
+Parameter  Value    Meaning
+=========  =======  ============================================
+unit_w     20.0 um  capm width of one unit
+unit_l     20.0 um  capm length of one unit
+spacing    1.0 um   capm to capm, at least 0.84 um (capm.2a)
+rows       2        units in each column
+columns    2        units in each row
+margin     1.0 um   shield beyond the bottom plate on every side
+=========  =======  ============================================
+
+The pins are listed below.
+
+======  =====  ==================================
+Pin     Layer  Function
+======  =====  ==================================
+TOP     met4   top plate
+BOT     met3   bottom plate, on its left tab
+VSS     met2   shield
+======  =====  ==================================
+
+The cell measures 44.14 um by 43.28 um, and the sign-off run reports ``mim_tile.area_um2`` as 1910.4.
+
+5.2 Capacitance
+---------------
+
+The ``mim`` bench drives BOT with an AC source at 1 MHz and holds TOP and VSS at AC ground through their own sources. It prints the capacitance from BOT to TOP as ``ctop_ff``, from BOT to the shield as ``cbottom_ff``, and their ratio as ``cbottom_pct``. BOT sits at VIN in DC, although neither capacitance depends on bias. The table gives the sign-off run's figures.
+
+=========  ===========  ==============  ===============
+Corner     ctop_ff      cbottom_ff      cbottom_pct
+=========  ===========  ==============  ===============
+tt         3392.6       157.68          4.65
+ss_hot     3800.4       157.68          4.15
+ff_cold    3008.1       157.68          5.24
+=========  ===========  ==============  ===============
+
+At 2 fF/um2 of plate area the tile holds 4 x 400 um2 x 2 fF/um2 = 3200 fF. The kit's model adds 0.15 um to each side of the plate at the typical corner, which gives 3248 fF, and the extraction adds 144 fF of met4-to-met3 wiring between the plates, so the bench's 3392.6 fF at tt is 6% above the hand figure.
+
+The bottom plate measures 42.14 um by 41.28 um. With the extraction's met3-to-met2 coefficients of 86.19 aF/um2 and 69.85 aF/um of edge, it gives 1739.5 x 0.08619 + 166.8 x 0.06985 = 161.6 fF to the shield, against the extracted 157.7 fF. Divided by the 3248 fF of the MiM alone, that is 4.97%, and the bench's 4.65% at tt is lower because its divisor also holds the 144 fF of wiring.
+
+Note that the extracted 144 fF of met4 over met3 lies under the capm, where the capm screens met3 from met4, so it is counted twice. It adds about 4% to the tile capacitance and lowers the share by the same fraction.
+
+5.3 Bottom-plate share over corners
+-----------------------------------
+
+The row mim_bottom_parasitic is missed. signoff extracts the wiring once at nominal, while the MiM model follows each corner's cap setting, so ff_cold pairs a low MiM density with nominal wiring (5.24%) and ss_hot a high density with nominal wiring (4.15%). Magic's own corner variants move the wiring with the corner. ``tests/cases/mim/extract_variants.tcl`` (run by ``make cases``) extracts the tile with the nominal, hrhc and lrlc variants, and the kit's MiM density and width offset at each corner are taken from its capacitor parameters. At high cap met3 over met2 is 131 aF/um2 against 2.231 fF/um2 of MiM, so the plate area alone gives a share of 5.9% at any unit size, and no tile of this structure meets 5% there.
+
+Three sizes were tried. Each was signed off with ``signoff sim signoff/primitives.toml mim`` and extracted with the variants probe. The share is the BOT to VSS capacitance over the MiM and its wiring between the plates.
+
+==========  =======  ===========================  ===========================
+Unit (um)   Tab      signoff tt, ss_hot, ff_cold  Variants nom, hrhc, lrlc
+==========  =======  ===========================  ===========================
+10 x 10     1.0 um   5.17, 4.58, 5.89 %           5.17, 6.56, 4.16 %
+20 x 20     1.0 um   4.65, 4.15, 5.24 %           4.65, 5.98, 3.69 %
+40 x 40     1.0 um   4.37, 3.92, 4.91 %           4.37, 5.68, 3.45 %
+==========  =======  ===========================  ===========================
+
+The 40 um tile had a spacing of 0.84 um. It passes signoff's pairing of nominal wiring with each corner, but it still gives 5.68% at high cap by the variants, for four times the area. The 20 um tile is kept, and the row stays on the pending list with this analysis.
+
+6 ptap_ring and nwell_ring
 ==========================
 
-Each guard ring encloses one transistor so that LVS has a device to match. The tap ring is 0.41 um wide, its li1 ring 0.33 um and its met1 ring 0.29 um. Each of the three is one closed ring with one hole. Licon and mcon pairs sit on the ring's centreline, one on every corner and at most 0.5 um apart along each side, against the plan's limit of 1 um. The n-well ring also draws the n-well over itself and all that it encloses.
+Each guard ring encloses one transistor so that LVS has a device to match. The tap ring is 0.41 um wide, its li1 ring 0.33 um and its met1 ring 0.29 um. Each of the three is one closed ring with one hole. Licon and mcon pairs sit on the ring's centreline, one on every corner and at most 0.5 um apart along each side, against the ring check's limit of 1 um (section 7). The n-well ring also draws the n-well over itself and all that it encloses.
 
 The transistor inside each ring has the parameters below.
 
@@ -94,3 +294,34 @@ VSS, VDD   VSS         VDD         the ring, the body
 =========  ==========  ==========  ====================
 
 ``signoff run signoff/primitives.toml`` reports ``ptap_ring.area_um2`` as 10.016 and ``nwell_ring.area_um2`` as 11.124.
+
+7 Ring and shield check
+=======================
+
+Guard rings and the MiM shield cannot be seen by extraction, so ``tahlib/checks/rings.py`` checks them in the GDS alone. ``make check-rings`` runs it over every layout in ``build/gds/``, and CI runs that target. The rules are listed below.
+
+- Every NMOS (poly over diff outside nwell) lies in the hole of a closed p-tap ring, a tap ring wholly in psdm and outside nwell.
+- Every PMOS (poly over diff in nwell) lies in the hole of a closed n-well ring, a tap ring wholly in nsdm and nwell.
+- Every MiM (a capm polygon) has its met3 bottom plate, grown by 1 um with square corners, wholly over met2.
+
+A ring is closed when its tap is one polygon with one hole, li1 and met1 over the tap each form one polygon with one hole, and squares of 1 um centred on its licon cuts, and again on its mcon cuts, leave no part of the tap bare. Cuts 1 um apart centre to centre therefore pass, and cuts 1.005 um apart fail. Devices in subcells whose names start with ``sky130_fd_`` are left out. An exception needs an entry with its cell, kind, a point inside the device and a reason in ``signoff/rings_exceptions.toml``, which holds none. A missing, garbled or empty input, or a malformed exception, ends the check with exit code 2. A device that fails gives a line with the cell, the device's kind and place and the words "ring missing" or "shield missing", and exit code 1.
+
+``tests/test_ring_check.py`` runs the check on layouts written by ``tests/cases/rings/layouts.py``. It covers contact gaps of exactly 1 um and of 1.005 um for licon and mcon, shield margins of 1.0 um and 0.995 um and a shield with an opening, rings broken in tap, li1 or met1 alone, devices in the wrong kind of ring or in none, a kit subcell and an own subcell, exceptions with and without a reason and a stale one, and a missing, garbled, truncated or absent GDS. The check passes on all seven cells of this datasheet.
+
+8 Planted faults
+================
+
+Each fault is a patch under ``tests/faults/`` that the sign-off run applies to a copy of the project, followed by its build. The table gives what caught each in the sign-off run.
+
+===================  ==========================================  ====================================================
+Fault                Patch                                       Caught by
+===================  ==========================================  ====================================================
+cut_mim_spacing      mim_tile unit spacing 0.8 um (capm.2a)      drc of mim_tile, 4 capm.2a violations
+open_unit_gate       via1 of switch_array unit 3 left out        lvs of switch_array, CTRL3 lacks its pfet gate
+deleted_guard_ring   cc_pair's ring drawn into a scratch canvas  ``make check-rings`` exits non-zero with "ring missing"
+===================  ==========================================  ====================================================
+
+9 Sign-off run
+==============
+
+The sign-off run passes drc, lvs and pex for all seven cells and catches all three faults. It meets unit_leakage, pair_offset_sigma and mirror_ratio_band, and misses mim_bottom_parasitic (section 5.3), which stands on the pending list. The whole run took 16 s of wall time on 8 cores, of which the 86 bench runs took 5 s and the three faults 8 s.

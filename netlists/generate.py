@@ -31,6 +31,14 @@ def unit_switch(p):
     return "PMOS power switch beside an NMOS moscap", lines
 
 
+def switch_array(p):
+    names = module("switch_array").ports(p)
+    lines = [".subckt switch_array " + " ".join(names)]
+    for index, ctrl in enumerate(names[:-3]):
+        lines.append(f"X{index} {ctrl} VIN VREG VSS unit_switch")
+    return "rows of unit switches, dummy columns dropped", lines
+
+
 def ptap_ring(p):
     lines = [".subckt ptap_ring D G S VSS"]
     lines += fingers("M", p["nf"], "D", "G", "S", "VSS", "nfet", p["w"], p["l"])
@@ -43,7 +51,37 @@ def nwell_ring(p):
     return "pfet_01v8 inside an n-well guard ring", lines
 
 
-WRITERS = {"unit_switch": unit_switch, "ptap_ring": ptap_ring, "nwell_ring": nwell_ring}
+def cc_pair(p):
+    lines = [".subckt cc_pair DA DB GA GB S VSS"]
+    count = 2 * p["nf"]
+    lines += fingers("MA", count, "DA", "GA", "S", "VSS", "nfet", p["w_a"], p["l"])
+    lines += fingers("MB", count, "DB", "GB", "S", "VSS", "nfet", p["w_b"], p["l"])
+    return "common-centroid nfet_01v8 pair, dummies dropped", lines
+
+
+def mirror(p):
+    lines = [".subckt mirror IN OUT VSS"]
+    lines += fingers("MR", p["ref_units"] * p["nf"], "IN", "IN", "VSS", "VSS", "nfet", p["w"], p["l"])
+    lines += fingers("MO", p["ratio"] * p["ref_units"] * p["nf"], "OUT", "IN", "VSS", "VSS", "nfet", p["w"], p["l"])
+    return "nfet_01v8 current mirror, dummies dropped", lines
+
+
+def mim_tile(p):
+    lines = [".subckt mim_tile TOP BOT VSS"]
+    for index in range(p["rows"] * p["columns"]):
+        lines.append(f"XC{index + 1} TOP BOT {DEVICES['mim']} W={p['unit_w']} L={p['unit_l']}")
+    return "MiM units over a met2 shield tied to VSS", lines
+
+
+WRITERS = {
+    "unit_switch":  unit_switch,
+    "switch_array": switch_array,
+    "ptap_ring":    ptap_ring,
+    "nwell_ring":   nwell_ring,
+    "cc_pair":      cc_pair,
+    "mirror":       mirror,
+    "mim_tile":     mim_tile,
+}
 
 
 def text(name):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from tahlib import tech
-from tahlib.tech import TechError, rule, snap
+from tahlib.tech import TechError, rule, snap, snap_up
 
 
 # ------------------------------------------------------------------------------
@@ -214,3 +214,18 @@ def outline(draw):
     scratch = Canvas("scratch")
     draw(scratch)
     return scratch.bbox()
+
+
+def via(canvas, lower, upper, cx, cy):
+    """One cut centred at (cx, cy) with a square landing on both metals."""
+    cut, size_key, _, low_key, high_key = CUTS[(lower, upper)]
+    size = rule(size_key)
+    half = size / 2
+    canvas.box(cut, cx - half, cy - half, cx + half, cy + half)
+    pads = {}
+    for metal, key in ((lower, low_key), (upper, high_key)):
+        if key is None:
+            continue
+        edge = snap_up(half + rule(key))
+        pads[metal] = canvas.box(metal, cx - edge, cy - edge, cx + edge, cy + edge)
+    return pads

@@ -155,7 +155,12 @@ RULES = {
     "met4_space":          0.30,   # m4.2
     "met4_via3_enclosure": 0.065,  # m4.3
 
-    # guard rings, from the regulator plan
+    # capm (MiM capacitor)
+    "capm_width":          1.0,    # capm.1
+    "met3_capm_enclosure": 0.14,   # capm.3
+    "capm_via3_enclosure": 0.14,   # capm.4
+
+    # guard rings, a rule of the ring check (tahlib.checks.rings)
     "ring_contact_pitch_max": 1.0,
 }
 

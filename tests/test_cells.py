@@ -16,7 +16,7 @@ import generate  # noqa: E402
 
 def labels(canvas):
     found = {}
-    for name in ("met1_lbl", "met2_lbl"):
+    for name in ("met1_lbl", "met2_lbl", "met3_lbl", "met4_lbl"):
         layer = canvas.index(name)
         for shape in canvas.cell.shapes(layer).each():
             if shape.is_text():
@@ -49,12 +49,6 @@ def test_size_moves_both_views():
     canvas = module("unit_switch").layout({"switch_w": 2.0})
     gate = (canvas.region("poly") & canvas.region("diff") & canvas.region("nwell")).merged()
     assert [round(p.bbox().height() * 0.001, 3) for p in gate.each()] == [2.0, 2.0]
-
-
-def test_unit_without_rings():
-    canvas = module("unit_switch").layout({"rings": False})
-    assert canvas.region("tap").is_empty()
-    assert sorted(labels(canvas)) == ["CTRL", "VIN", "VREG", "VSS"]
 
 
 def test_unit_switch_devices():

@@ -3,7 +3,7 @@
 # ==============================================================================
 import importlib
 
-CELLS = ("unit_switch", "ptap_ring", "nwell_ring")
+CELLS = ("unit_switch", "switch_array", "ptap_ring", "nwell_ring", "cc_pair", "mirror", "mim_tile")
 
 
 def module(name):

@@ -2,7 +2,7 @@
 # ringed.py : one transistor inside a guard ring
 # ==============================================================================
 from tahlib.devices import mos, ring_around
-from tahlib.draw import Canvas, Rect
+from tahlib.draw import Canvas
 
 
 def ringed_device(name, kind, ring_kind, params, ports):
@@ -14,6 +14,5 @@ def ringed_device(name, kind, ring_kind, params, ports):
     canvas.pin("met2", drain, device.drain_bus)
     canvas.pin("met1", gate, device.gate_bar)
     canvas.pin("met1", source, device.source_bus)
-    canvas.pin("met1", body, Rect(ring.met1_outer.x0, ring.met1_outer.y0,
-                                  ring.met1_outer.x1, ring.met1_inner.y0))
+    canvas.pin("met1", body, ring.bottom_met1())
     return canvas

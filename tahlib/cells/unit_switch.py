@@ -3,7 +3,7 @@
 # ==============================================================================
 from tahlib.devices import mos, ring_around, strap_down
 from tahlib.devices.ring import CLEARANCE, TAP_WIDTH
-from tahlib.draw import Canvas, Rect, outline
+from tahlib.draw import Canvas, outline
 from tahlib.tech import rule, snap
 
 PARAMS = {
@@ -13,12 +13,10 @@ PARAMS = {
     "cap_w":     1.0,     # nfet_01v8 moscap finger width (um)
     "cap_l":     0.5,
     "cap_nf":    2,
-    "rings":     True,    # off inside switch_array, whose rings enclose every unit
 }
 
 PORTS = ["CTRL", "VIN", "VREG", "VSS"]
 RING_GAP = 0.6            # n-well edge to the moscap's p-tap ring
-DEVICE_GAP = 0.8          # switch to moscap without rings
 PAD = 0.32                # via1 landing, 0.15 um cut with 0.085 um all round
 
 
@@ -35,27 +33,17 @@ def draw(canvas, params=None, x=0.0, y=0.0):
     switch = mos(canvas, "pfet", p["switch_w"], p["switch_l"], p["switch_nf"], x, y)
     pins["CTRL"] = switch.gate_bar
     pins["VREG"] = switch.drain_bus
-    if p["rings"]:
-        well_ring = ring_around(canvas, "ntap", switch.bbox)
-        strap_down(canvas, switch.source_bus, well_ring)
-        pins["VIN"] = Rect(well_ring.met1_outer.x0, well_ring.met1_outer.y0,
-                           well_ring.met1_outer.x1, well_ring.met1_inner.y0)
-        margin = CLEARANCE + TAP_WIDTH + rule("implant_enclosure")
-        left = well_ring.bbox.x1 + RING_GAP + margin
-    else:
-        pins["VIN"] = switch.source_bus
-        left = switch.bbox.x1 + DEVICE_GAP
+    well_ring = ring_around(canvas, "ntap", switch.bbox)
+    strap_down(canvas, switch.source_bus, well_ring)
+    pins["VIN"] = well_ring.bottom_met1()
+    left = well_ring.bbox.x1 + RING_GAP + CLEARANCE + TAP_WIDTH + rule("implant_enclosure")
 
     # moscap, level with the switch
     shape = outline(lambda c: _cap(c, p, 0.0, 0.0))
     cap = _cap(canvas, p, snap(left - shape.x0), y)
-    if p["rings"]:
-        sub_ring = ring_around(canvas, "ptap", cap.bbox)
-        strap_down(canvas, cap.source_bus, sub_ring)
-        pins["VSS"] = Rect(sub_ring.met1_outer.x0, sub_ring.met1_outer.y0,
-                           sub_ring.met1_outer.x1, sub_ring.met1_inner.y0)
-    else:
-        pins["VSS"] = cap.source_bus
+    sub_ring = ring_around(canvas, "ptap", cap.bbox)
+    strap_down(canvas, cap.source_bus, sub_ring)
+    pins["VSS"] = sub_ring.bottom_met1()
 
     # VREG: switch drains on met2 to the moscap gate
     gate = cap.gate_bar

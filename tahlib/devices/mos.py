@@ -148,3 +148,32 @@ def mos(canvas, kind, w, l, nf, x=0.0, y=0.0, tie_drains=False):
     return Mos(kind=kind, w=w, l=l, nf=nf, diff=diff, gates=gates, gate_bar=gate_bar,
                source_bus=source_bus, drain_bus=drain_bus, stripes=stripes,
                implant=implant, nwell=nwell, bbox=box)
+
+
+# ------------------------------------------------------------------------------
+# Rows of separate devices
+# ------------------------------------------------------------------------------
+ROW_GAP = 0.40           # diffusion to diffusion, clears the npc of both gate bars
+
+
+def mos_row(canvas, kind, sizes, x=0.0, y=0.0, gap=ROW_GAP):
+    """Devices side by side, diffusions bottom-aligned at y, from x rightwards.
+
+    sizes holds (w, l, nf, tie_drains) for each device, in order.
+    """
+    devices = []
+    for w, l, nf, tie in sizes:
+        device = mos(canvas, kind, w, l, nf, x, y, tie_drains=tie)
+        devices.append(device)
+        x = snap(device.diff.x1 + gap)
+
+    cover_implant(canvas, devices)
+    return devices
+
+
+def cover_implant(canvas, devices):
+    """One implant over devices of one kind, since gaps between them can be under nsd.2 and psd.2."""
+    kinds = {device.kind for device in devices}
+    if len(kinds) != 1:
+        raise TechError(f"one implant cannot cover {' and '.join(sorted(kinds))} devices")
+    return canvas.rect("nsdm" if kinds == {"nfet"} else "psdm", bound(device.implant for device in devices))

@@ -10,7 +10,7 @@ from tahlib.tech import TechError, rule, snap
 TAP_WIDTH = 0.41         # licon.7 enclosure on both sides, so corners need no care
 LI_WIDTH = 0.33          # li.5 enclosure on both sides
 MET1_WIDTH = 0.29        # m1.5 enclosure on both sides
-CONTACT_PITCH = 0.50     # half the plan's 1 um, and above the mcon pitch of 0.36
+CONTACT_PITCH = 0.50     # half the ring check's 1 um, and above the mcon pitch of 0.36
 CLEARANCE = 0.20         # device outline, implant included, to the tap
 
 
@@ -23,6 +23,10 @@ class Ring:
     met1_outer: Rect
     bbox: Rect           # with implant and well
     contacts: list       # centres of the licon and mcon pairs
+
+    def bottom_met1(self):
+        """The lower side of the met1 ring, where body pins go."""
+        return Rect(self.met1_outer.x0, self.met1_outer.y0, self.met1_outer.x1, self.met1_inner.y0)
 
 
 def _frame(canvas, name, outer, inner):

@@ -1,0 +1,204 @@
+# ==============================================================================
+# layouts.py : test layouts of the ring and shield check
+# ==============================================================================
+import os
+import sys
+
+import klayout.db as kdb
+
+from tahlib.devices import mos, ring_around
+from tahlib.draw import Canvas, Rect
+
+# ring of boxes, widths as in tahlib.devices.ring
+TAP      = 0.41
+LI       = 0.33
+MET1     = 0.29
+IMPLANT  = 0.66
+WELL     = 0.77
+CUT      = 0.17
+CENTRE   = Rect(-2.0, -2.0, 3.0, 3.0)   # centreline, five 1 um pitches a side
+MOVED    = (1.0, 3.0)                   # contact moved 5 nm to open one 1.005 um gap
+OPENING  = (0.35, 0.65)                 # break in the top side, between two contacts
+
+# MiM
+CAPM     = Rect(0.0, 0.0, 10.0, 10.0)
+PLATE    = 0.14                         # met3 beyond capm
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+def frame(canvas, layer, outer, inner, opening=None):
+    """Four boxes between outer and inner, the top one broken at opening."""
+    canvas.box(layer, outer.x0, outer.y0, outer.x1, inner.y0)
+    canvas.box(layer, outer.x0, inner.y0, inner.x0, inner.y1)
+    canvas.box(layer, inner.x1, inner.y0, outer.x1, inner.y1)
+    if opening:
+        canvas.box(layer, outer.x0, inner.y1, opening[0], outer.y1)
+        canvas.box(layer, opening[1], inner.y1, outer.x1, outer.y1)
+    else:
+        canvas.box(layer, outer.x0, inner.y1, outer.x1, outer.y1)
+
+
+def band(canvas, layer, width, opening=None):
+    frame(canvas, layer, CENTRE.grow(width / 2), CENTRE.grow(-width / 2), opening)
+
+
+def contact_points():
+    """Every corner and every 1 um along the centreline."""
+    c = CENTRE
+    xs = [c.x0 + step for step in range(int(c.width) + 1)]
+    ys = [c.y0 + step for step in range(int(c.height) + 1)]
+    points = {(x, y) for x in xs for y in (c.y0, c.y1)}
+    points |= {(x, y) for x in (c.x0, c.x1) for y in ys}
+    return sorted(points)
+
+
+def box_ring(canvas, kind, moved=None, broken=None):
+    """A ring on CENTRE with cuts exactly 1 um apart.
+
+    moved is the cut layer (licon or mcon) whose contact at MOVED goes 5 nm
+    right, and broken the layer (tap, li or met1) opened at OPENING.  The
+    n-well of an ntap ring is a frame under the ring only, so that a device
+    inside stays out of the well.
+    """
+    for layer, width in (("tap", TAP), ("li", LI), ("met1", MET1)):
+        band(canvas, layer, width, OPENING if layer == broken else None)
+    band(canvas, "psdm" if kind == "ptap" else "nsdm", IMPLANT)
+    if kind == "ntap":
+        band(canvas, "nwell", WELL)
+
+    half = CUT / 2
+    for layer in ("licon", "mcon"):
+        for x, y in contact_points():
+            if layer == moved and (x, y) == MOVED:
+                x += 0.005
+            canvas.box(layer, x - half, y - half, x + half, y + half)
+
+
+def nfet(canvas, x=0.0, y=0.0):
+    return mos(canvas, "nfet", 1.0, 0.15, 1, x, y)
+
+
+def shield(canvas, margin, opening=False):
+    canvas.rect("capm", CAPM)
+    plate = canvas.rect("met3", CAPM.grow(PLATE))
+    outer = plate.grow(margin)
+    if opening:
+        frame(canvas, "met2", outer, Rect(4.0, 4.0, 6.0, 6.0))
+    else:
+        canvas.rect("met2", outer)
+
+
+def nested(canvas, child):
+    """Place the canvas cell as child inside a new top cell named canvas.name."""
+    canvas.cell.name = child
+    top = canvas.layout.create_cell(canvas.name)
+    top.insert(kdb.CellInstArray(canvas.cell.cell_index(), kdb.Trans(kdb.Point(5000, 0))))
+
+
+# ------------------------------------------------------------------------------
+# Cases, by cell name
+# ------------------------------------------------------------------------------
+def ring_pitch(canvas):
+    nfet(canvas)
+    box_ring(canvas, "ptap")
+
+
+def licon_gap(canvas):
+    nfet(canvas)
+    box_ring(canvas, "ptap", moved="licon")
+
+
+def mcon_gap(canvas):
+    nfet(canvas)
+    box_ring(canvas, "ptap", moved="mcon")
+
+
+def li_broken(canvas):
+    nfet(canvas)
+    box_ring(canvas, "ptap", broken="li")
+
+
+def met1_broken(canvas):
+    nfet(canvas)
+    box_ring(canvas, "ptap", broken="met1")
+
+
+def tap_broken(canvas):
+    nfet(canvas)
+    box_ring(canvas, "ptap", broken="tap")
+
+
+def no_ring(canvas):
+    nfet(canvas)
+
+
+def pmos_in_ptap(canvas):
+    device = mos(canvas, "pfet", 1.0, 0.15, 1)
+    ring_around(canvas, "ptap", device.bbox)
+
+
+def nmos_in_nwell(canvas):
+    nfet(canvas)
+    box_ring(canvas, "ntap")
+
+
+def shield_margin(canvas):
+    shield(canvas, 1.0)
+
+
+def shield_short(canvas):
+    shield(canvas, 0.995)
+
+
+def shield_opening(canvas):
+    shield(canvas, 1.0, opening=True)
+
+
+def wide_ring(canvas):
+    """A 1.2 um ring with contacts 0.5 um apart on its centreline only."""
+    nfet(canvas)
+    for layer, width in (("tap", 1.2), ("li", 1.1), ("met1", 1.0)):
+        band(canvas, layer, width)
+    band(canvas, "psdm", 1.45)
+    c, half = CENTRE, CUT / 2
+    steps = [index * 0.5 for index in range(11)]
+    points = {(c.x0 + d, y) for d in steps for y in (c.y0, c.y1)} | {(x, c.y0 + d) for d in steps for x in (c.x0, c.x1)}
+    for layer in ("licon", "mcon"):
+        for x, y in sorted(points):
+            canvas.box(layer, x - half, y - half, x + half, y + half)
+
+
+def in_kit_cell(canvas):
+    nfet(canvas)
+    nested(canvas, "sky130_fd_sc_hd__fake_1")
+
+
+def in_own_cell(canvas):
+    nfet(canvas)
+    nested(canvas, "own_cell")
+
+
+CASES = {draw.__name__: draw for draw in (
+    ring_pitch, licon_gap, mcon_gap, li_broken, met1_broken, tap_broken, no_ring,
+    pmos_in_ptap, nmos_in_nwell, shield_margin, shield_short, shield_opening,
+    in_kit_cell, in_own_cell, wide_ring,
+)}
+
+
+def write(folder, names=None):
+    """Write each case to folder/NAME.gds; returns the paths by name."""
+    paths = {}
+    for name in names or CASES:
+        canvas = Canvas(name)
+        CASES[name](canvas)
+        paths[name] = canvas.write(os.path.join(folder, f"{name}.gds"))
+    return paths
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: layouts.py FOLDER")
+    for path in write(sys.argv[1]).values():
+        print(f"wrote {path}")

@@ -11,7 +11,7 @@ make          # build every layout and netlist from source, then sign them off
 make test     # run the tests
 ```
 
-`make` creates a Python environment in `build/venv` on its first run. `python -m tahlib build CELL` writes one layout to `build/gds/CELL.gds`, and `make clean` removes everything generated.
+`make` creates a Python environment in `build/venv` on its first run. `python -m tahlib build CELL` writes one layout to `build/gds/CELL.gds`, `make check-rings` runs the guard ring and MiM shield check over every built layout, and `make clean` removes everything generated.
 
 ## Required tools
 
@@ -23,7 +23,7 @@ The tools below must be on the machine. They are not installed by the Makefile.
 | ngspice 45 | benches |
 | Magic, Netgen, KLayout | called by `signoff` |
 | SKY130 kit in `$PDK_ROOT/sky130A` | models, rules and cells |
-| Python 3.10 or later with `venv` | generators and tests |
+| Python 3.11 or later with `venv` | generators and tests |
 
 A cell or block is signed off only where the last line of `signoff run signoff/NAME.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
@@ -31,7 +31,7 @@ A cell or block is signed off only where the last line of `signoff run signoff/N
 
 | path | contents |
 |------|----------|
-| `tahlib/` | technology layer, drawing helpers, devices and cells |
+| `tahlib/` | technology layer, drawing helpers, devices, cells and the ring and shield check |
 | `netlists/` | schematics, typed out by `netlists/generate.py` from each cell's parameter table |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, locked limits and the pending list |
