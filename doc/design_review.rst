@@ -38,7 +38,7 @@ The plan was reviewed once before design work, and findings R1 to R12 came out o
    * - R6
      - serious
      - The regulator bench is split into ``reg``, ``load`` and ``idle``, CI runs the short form, the four configurations run side by side, and each run has a cost budget.
-     - ``.ci/run`` prints its wall time (built in release 1, step 1). Per-run times are recorded in each datasheet, so far for the ``unit`` bench in the primitives datasheet.
+     - ``.ci/run`` prints its wall time (built in release 1, step 1). Per-run times are recorded in each datasheet, so far for the primitives' benches and faults in the primitives datasheet.
    * - R7
      - serious
      - ``mim_tile`` is a 2 x 2 array over one shield with its unit spacing as a parameter, so that the fault ``cut_mim_spacing`` has a spacing to cut in release 1.

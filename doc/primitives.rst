@@ -254,7 +254,7 @@ Note that the extracted 144 fF of met4 over met3 lies under the capm, where the 
 
 The row mim_bottom_parasitic is missed. signoff extracts the wiring once at nominal, while the MiM model follows each corner's cap setting, so ff_cold pairs a low MiM density with nominal wiring (5.24%) and ss_hot a high density with nominal wiring (4.15%). Magic's own corner variants move the wiring with the corner. ``tests/cases/mim/extract_variants.tcl`` (run by ``make cases``) extracts the tile with the nominal, hrhc and lrlc variants, and the kit's MiM density and width offset at each corner are taken from its capacitor parameters. At high cap met3 over met2 is 131 aF/um2 against 2.231 fF/um2 of MiM, so the plate area alone gives a share of 5.9% at any unit size, and no tile of this structure meets 5% there.
 
-Three sizes were tried. Each was signed off with ``signoff sim signoff/primitives.toml mim`` and extracted with the variants probe. The share is the BOT to VSS capacitance over the MiM and its wiring between the plates.
+Three sizes were tried. Each was simulated on its extracted netlist with ``signoff sim signoff/primitives.toml mim`` and extracted again with the variants probe. For the variants, the MiM's own capacitance is the kit's formula, 4 CA (W + dW)^2, with each corner's CA and dW, and the share is the BOT to VSS capacitance over that and the wiring between the plates.
 
 ==========  =======  ===========================  ===========================
 Unit (um)   Tab      signoff tt, ss_hot, ff_cold  Variants nom, hrhc, lrlc
@@ -324,4 +324,4 @@ deleted_guard_ring   cc_pair's ring drawn into a scratch canvas  ``make check-ri
 9 Sign-off run
 ==============
 
-The sign-off run passes drc, lvs and pex for all seven cells and catches all three faults. It meets unit_leakage, pair_offset_sigma and mirror_ratio_band, and misses mim_bottom_parasitic (section 5.3), which stands on the pending list. The whole run took 16 s of wall time on 8 cores, of which the 86 bench runs took 5 s and the three faults 8 s.
+The sign-off run passes drc, lvs and pex for all seven cells and catches all three faults. It meets unit_leakage, pair_offset_sigma and mirror_ratio_band, and misses mim_bottom_parasitic (section 5.3), which stands on the pending list. The whole run took 16 s of wall time on 8 cores, of which the 86 bench runs took 5 s and the three faults 8 s. ``.ci/run`` on a clean clone, with the tests, the build, the ring check and this run, took 32 s.

@@ -1,9 +1,9 @@
 * idle_no_bleed.sp : VREG held above VREF with every switch off
 * ==============================================================================
-* Second plan review, case 1.  Every switch of a 32-unit array is off (gates at
-* VIN) and VREG starts 150 mV above VREF on the 100 pF that the plan budgets,
-* with no load.  The plan has no other path from VREG, so VREG should stay put
-* or creep up on the array's leakage.  Run by 'make cases'.
+* Every switch of a 32-unit array is off (gates at VIN) and VREG starts 150 mV
+* above VREF on 100 pF of decoupling, with no load.  Nothing else draws current
+* from VREG, so VREG should stay put or creep up on the array's leakage.  Run
+* by 'make cases'.
 
 .include ../../../build/cases/models_ff.spice
 .include ../../../netlists/unit_switch.spice
