@@ -2,11 +2,11 @@
 # cc_pair.py : common-centroid nfet_01v8 input pair
 # ==============================================================================
 from tahlib.cells.rowed import (RAIL, drain_track, drain_track_centres, gate_riser, outline, rail,
-                                rail_height, tie_to_ring)
+                                rail_height, tie_to_ring, track_span)
 from tahlib.devices import ring_around
 from tahlib.devices.mos import mos_row
 from tahlib.draw import Canvas
-from tahlib.tech import TechError, snap
+from tahlib.tech import TechError, rule, snap
 
 PARAMS = {
     "w_a":  3.0,          # finger width of side A (um)
@@ -37,11 +37,11 @@ def draw(canvas, params=None, x=0.0, y=0.0):
     source = canvas.box("met1", first.x0, first.y0, last.x1, last.y1)
 
     # drains on two met3 tracks of equal length
-    span = (snap(units[0].drain_bus.x0 - 0.2), snap(units[-1].drain_bus.x1 + 0.2))
+    span = track_span(units)
     centres, height = drain_track_centres(units, 2)
     tops = {"A": centres[0], "B": centres[1]}
     for name in "AB":
-        if tops[name] + height / 2 + 0.085 > min(unit.drain_bus.y1 for unit in side[name]):
+        if tops[name] + height / 2 + rule("met2_via2_enclosure_end") > min(unit.drain_bus.y1 for unit in side[name]):
             raise TechError(f"side {name} is too narrow for its drain track")
     drains = {name: drain_track(canvas, side[name], span, tops[name], height) for name in "AB"}
 

@@ -1,11 +1,12 @@
 # ==============================================================================
 # mirror.py : nfet_01v8 current mirror with dummies
 # ==============================================================================
-from tahlib.cells.rowed import drain_track, drain_track_centres, gate_riser, outline, rail, rail_height, tie_to_ring
+from tahlib.cells.rowed import (drain_track, drain_track_centres, gate_riser, outline, rail, rail_height,
+                                tie_to_ring, track_span)
 from tahlib.devices import ring_around, strap_down
 from tahlib.devices.mos import mos_row
 from tahlib.draw import Canvas
-from tahlib.tech import TechError, snap
+from tahlib.tech import TechError
 
 PARAMS = {
     "w":         1.0,     # finger width (um)
@@ -45,7 +46,7 @@ def draw(canvas, params=None, x=0.0, y=0.0):
 
     # gates: one met2 rail above the bars, joined to the reference drains
     rail_y = rail_height(units)
-    span = (snap(units[0].drain_bus.x0 - 0.2), snap(units[-1].drain_bus.x1 + 0.2))
+    span = track_span(units)
     for device in units:
         gate_riser(canvas, device, rail_y)
     gates = rail(canvas, span[0], span[1], rail_y)

@@ -27,6 +27,11 @@ def rail(canvas, x0, x1, y):
     return canvas.box("met2", x0, y - RAIL / 2, x1, y + RAIL / 2)
 
 
+def track_span(units):
+    """x range of tracks over a row, 0.2 um past the outer drain buses."""
+    return snap(units[0].drain_bus.x0 - 0.2), snap(units[-1].drain_bus.x1 + 0.2)
+
+
 def drain_track_centres(devices, count):
     """Centres of count met3 tracks that every device's drain bus can reach."""
     half = rule("via2_size") / 2 + rule("met2_via2_enclosure_end")
