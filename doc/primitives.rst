@@ -18,7 +18,7 @@ The parameters of the representative size are listed below.
 Parameter      Value    Meaning
 =============  =======  =====================================
 switch_w       1.0 um   switch finger width
-switch_l       0.18 um  switch gate length
+switch_l       0.20 um  switch gate length
 switch_nf      2        switch fingers
 cap_w          1.0 um   moscap finger width
 cap_l          0.5 um   moscap gate length
@@ -36,34 +36,36 @@ VREG    met2   switch drain and moscap gate
 VSS     met1   p-tap ring, moscap source, drain and body
 ======  =====  ==============================================
 
-The cell measures 7.32 um by 3.60 um, and ``signoff run signoff/primitives.toml`` reports ``unit_switch.area_um2`` as 26.352.
+The cell measures 7.36 um by 3.60 um, and ``signoff run signoff/primitives.toml`` reports ``unit_switch.area_um2`` as 26.496.
 
 1.2 Off-state leakage
 ---------------------
 
-The ``unit`` bench holds CTRL at VIN and VREG at 1.2 V and prints the current drawn from VIN. The table gives the figure at each corner on the extracted netlist from ``signoff run signoff/primitives.toml``, and on the schematic from ``signoff sim signoff/primitives.toml unit --schematic``. The two agree within 1.3% at every corner, and the worst case is ss_hot at 0.054 nA against the limit of 1 nA.
+The ``unit`` bench holds CTRL at VIN and VREG at 1.2 V and prints the current drawn from VIN. Besides the three sign-off corners, ``signoff/primitives.toml`` holds an own corner, ff_hot_high (ff, VIN 1.98 V, 100 C, res and cap high), where the switch leaks most, with its own row unit_leakage_hot at the same limit of 1 nA. The table gives the figure at each corner on the extracted netlist from ``signoff run signoff/primitives.toml``, and on the schematic from ``signoff sim signoff/primitives.toml unit --schematic``. The worst case is ff_hot_high at 0.232 nA.
 
-=========  ========  =====  ===============  ==============
-Corner     VIN       Temp   Extracted (nA)   Schematic (nA)
-=========  ========  =====  ===============  ==============
-tt         1.80 V    27 C   0.002311         0.002331
-ss_hot     1.62 V    100 C  0.05433          0.05378
-ff_cold    1.98 V    -40 C  0.001569         0.001589
-=========  ========  =====  ===============  ==============
+============  ========  =====  ===============  ==============
+Corner        VIN       Temp   Extracted (nA)   Schematic (nA)
+============  ========  =====  ===============  ==============
+tt            1.80 V    27 C   0.001324         0.001344
+ss_hot        1.62 V    100 C  0.01314          0.01259
+ff_cold       1.98 V    -40 C  0.001560         0.001580
+ff_hot_high   1.98 V    100 C  0.2320           0.2315
+============  ========  =====  ===============  ==============
 
-The three runs of the bench take about 1 s in all on the sign-off run.
+The four runs of the bench take about 1 s in all on the sign-off run.
 
-The switch length is 0.18 um rather than the least 0.15 um because of the fast, hot, low-supply crossing (ff, 100 C, VIN 1.62 V), which the sign-off corners do not cover. The table below comes from ``tests/cases/crossings/switch_length_leakage_ff.sp``, two 1 um pfet_01v8 fingers under the bench's conditions at that crossing, and ``tests/cases/crossings/switch_length_on_ss.sp``, the on-current of one 1 um finger at ss, 100 C, VIN 1.62 V and VREG 1.2 V. Both are run by ``make cases``. At 0.15 um the unit leaks 8.5 nA there, and at 0.18 um 0.78 nA for 17% less on-current.
+The switch length is 0.20 um rather than the least 0.15 um because of leakage at ff and 100 C. The table below comes from ``tests/cases/crossings/switch_length_leakage_ff.sp``, two 1 um pfet_01v8 fingers under the bench's conditions at ff and 100 C at both ends of VIN, and ``tests/cases/crossings/switch_length_on_ss.sp``, the on-current of one 1 um finger at ss, 100 C, VIN 1.62 V and VREG 1.2 V. Both are run by ``make cases``. At 0.18 um the unit leaks 1.31 nA at VIN 1.98 V, past the limit. At 0.20 um it leaks 0.23 nA for 10% less on-current than at 0.18 um.
 
-=======  ==================  ==========================
-L (um)   Leakage, ff (nA)    On-current, ss (uA/um)
-=======  ==================  ==========================
-0.15     8.46                71.1
-0.18     0.783               59.2
-0.25     0.0064              42.7
-=======  ==================  ==========================
+=======  ====================  ====================  ======================
+L (um)   Leakage, 1.62 V (nA)  Leakage, 1.98 V (nA)  On-current, ss (uA/um)
+=======  ====================  ====================  ======================
+0.15     8.46                  18.8                  71.1
+0.18     0.783                 1.31                  59.2
+0.20     0.167                 0.233                 53.2
+0.25     0.0064                0.0085                42.7
+=======  ====================  ====================  ======================
 
-``tests/cases/crossings/unit_leakage_ff_hot.sp`` repeats the crossing on the schematic of the cell and gives 0.78 nA, inside the limit by 22%. No crossings configuration exists yet, so this run is not part of sign-off.
+``tests/cases/crossings/unit_leakage_ff_hot.sp`` repeats both cases on the schematic of the cell and gives 0.167 nA at VIN 1.62 V and 0.233 nA at VIN 1.98 V.
 
 2 switch_array
 ==============

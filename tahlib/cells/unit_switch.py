@@ -8,7 +8,7 @@ from tahlib.tech import rule, snap
 
 PARAMS = {
     "switch_w":  1.0,     # pfet_01v8 finger width (um)
-    "switch_l":  0.18,    # pfet_01v8 gate length (um), see the datasheet on leakage
+    "switch_l":  0.20,    # pfet_01v8 gate length (um), see the datasheet on leakage
     "switch_nf": 2,
     "cap_w":     1.0,     # nfet_01v8 moscap finger width (um)
     "cap_l":     0.5,
