@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/rings_exceptions.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gds netlists test check-rings signoff cases clean
+.PHONY: all build gds netlists test check-rings signoff cases mc500 clean
 
 all: build signoff
 
@@ -44,6 +44,14 @@ signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# Comparator offset over 500 samples at tt, VIN 1.62 V, 1.2 V common mode, outside CI
+MC500 := $(SIGNOFF) sim signoff/comparator.toml offset --samples 500 --corner tt --at vdd=1.62 --at vcm=1.2
+
+mc500: build
+	$(MC500)
+	$(PYTHON) benches/comparator/mc_stats.py build/signoff/comparator.sim.offset/spec/offset \
+	  doc/comparator_mc500.rst --command "$(MC500)"
 
 # Own probe cases, run outside CI
 cases: build/cases/models_ff.spice build/cases/models_ss.spice build/cases/models_tt.spice gds

@@ -73,6 +73,50 @@ def mim_tile(p):
     return "MiM units over a met2 shield tied to VSS", lines
 
 
+def inverter(name, out, inp, p, n_w, p_w):
+    lines = fingers(f"P{name}", 1, out, inp, "VIN", "VIN", "pfet", p_w, p["logic_l"])
+    return lines + fingers(f"N{name}", 1, out, inp, "VSS", "VSS", "nfet", n_w, p["logic_l"])
+
+
+def comparator_latch(p):
+    # Two inverters isolate each latch output from the NAND gates, whose input
+    # load depends on the state held.  Fed directly, that load gave 0.4 to 1 mV
+    # of hysteresis, as large as the 1 mV overdrive of the decide bench.
+    lines = [".subckt comparator_latch SN RN OUT VIN VSS"]
+    n, pw, l = p["logic_n_w"], p["logic_p_w"], p["logic_l"]
+    for side, inp in (("S", "SN"), ("R", "RN")):
+        lines += inverter(f"{side}1", f"{side}B", inp, p, n, pw)
+        lines += inverter(f"{side}2", f"{side}D", f"{side}B", p, n, pw)
+    for out, inp, back, mid in (("Q", "SD", "QB", "M1"), ("QB", "RD", "Q", "M2")):
+        lines += fingers(f"P{out}A", 1, out, inp, "VIN", "VIN", "pfet", pw, l)
+        lines += fingers(f"P{out}B", 1, out, back, "VIN", "VIN", "pfet", pw, l)
+        lines += fingers(f"N{out}B", 1, out, back, mid, "VSS", "nfet", n, l)
+        lines += fingers(f"N{out}A", 1, mid, inp, "VSS", "VSS", "nfet", n, l)
+    lines += inverter("OUT", "OUT", "QB", p, p["buffer_n_w"], p["buffer_p_w"])
+    lines += inverter("OUTB", "OUTB", "Q", p, p["buffer_n_w"], p["buffer_p_w"])
+    return "NAND set-reset latch behind two inverters a side, OUT high after SN falls", lines
+
+
+def comparator(p):
+    from tahlib.cells.comparator import pair_params
+
+    subckts = []
+    for name, (title, lines) in (("comparator_pair", cc_pair(pair_params(p))),
+                                 ("comparator_latch", comparator_latch(p))):
+        subckts += [f"* {title}", lines[0].replace(lines[0].split()[1], name, 1)] + lines[1:] + [".ends", ""]
+
+    lines = [".subckt comparator CLK INP INN OUT VIN VSS"]
+    lines.append("XPAIR DA DB INP INN TAIL VSS comparator_pair")
+    lines += fingers("MT", p["tail_nf"], "TAIL", "CLK", "VSS", "VSS", "nfet", p["tail_w"], p["tail_l"])
+    for side, out, other, drain in (("L", "XL", "XR", "DA"), ("R", "XR", "XL", "DB")):
+        lines += fingers(f"MN{side}", p["latch_n_nf"], out, other, drain, "VSS", "nfet", p["latch_n_w"], p["latch_n_l"])
+        lines += fingers(f"MP{side}", p["latch_p_nf"], out, other, "VIN", "VIN", "pfet", p["latch_p_w"], p["latch_p_l"])
+    for node in ("XL", "XR", "DA", "DB"):
+        lines += fingers(f"MR{node}", p["reset_nf"], node, "CLK", "VIN", "VIN", "pfet", p["reset_w"], p["reset_l"])
+    lines.append("XLATCH XL XR OUT VIN VSS comparator_latch")
+    return "StrongARM comparator, OUT high when INP is above INN", subckts + lines
+
+
 WRITERS = {
     "unit_switch":  unit_switch,
     "switch_array": switch_array,
@@ -81,6 +125,7 @@ WRITERS = {
     "cc_pair":      cc_pair,
     "mirror":       mirror,
     "mim_tile":     mim_tile,
+    "comparator":   comparator,
 }
 
 

@@ -38,8 +38,8 @@ def test_committed_schematic_is_current(cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_schematic_ports_match(cell):
-    first = [line for line in generate.text(cell).splitlines() if line.startswith(".subckt")][0]
-    assert first.split()[2:] == module(cell).PORTS
+    top = [line for line in generate.text(cell).splitlines() if line.startswith(f".subckt {cell} ")]
+    assert len(top) == 1 and top[0].split()[2:] == module(cell).PORTS
 
 
 def test_size_moves_both_views():

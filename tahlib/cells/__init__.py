@@ -3,7 +3,7 @@
 # ==============================================================================
 import importlib
 
-CELLS = ("unit_switch", "switch_array", "ptap_ring", "nwell_ring", "cc_pair", "mirror", "mim_tile")
+CELLS = ("unit_switch", "switch_array", "ptap_ring", "nwell_ring", "cc_pair", "mirror", "mim_tile", "comparator")
 
 
 def module(name):

@@ -20,8 +20,8 @@ ORDER = "ABBA"
 GATE_PITCH = RAIL + 0.18  # met2 gate tracks above the gate bars, met2.2 apart
 
 
-def draw(canvas, params=None, x=0.0, y=0.0):
-    """Draw the pair inside its p-tap ring; returns the pin areas."""
+def draw_units(canvas, params=None, x=0.0, y=0.0):
+    """Draw the pair without its ring; returns the devices, dummies at both ends, and the pin areas."""
     p = dict(PARAMS, **(params or {}))
     if p["nf"] % 2:
         raise TechError(f"cc_pair needs an even finger count so that each unit ends on its source, not {p['nf']}")
@@ -54,15 +54,20 @@ def draw(canvas, params=None, x=0.0, y=0.0):
             gate_riser(canvas, unit, rails[name])
         gates[name] = rail(canvas, span[0], span[1], rails[name])
 
-    # ring and dummies
-    ring = ring_around(canvas, "ptap", outline(devices, gates.values()))
+    return devices, {"DA": drains["A"], "DB": drains["B"], "GA": gates["A"], "GB": gates["B"], "S": source}
+
+
+def tie_dummies(canvas, devices, ring):
     tie_to_ring(canvas, devices[0], ring, "left")
     tie_to_ring(canvas, devices[-1], ring, "right")
 
-    return {
-        "DA": drains["A"], "DB": drains["B"], "GA": gates["A"], "GB": gates["B"], "S": source,
-        "VSS": ring.bottom_met1(),
-    }
+
+def draw(canvas, params=None, x=0.0, y=0.0):
+    """Draw the pair inside its p-tap ring; returns the pin areas."""
+    devices, pins = draw_units(canvas, params, x, y)
+    ring = ring_around(canvas, "ptap", outline(devices, [pins["GA"], pins["GB"]]))
+    tie_dummies(canvas, devices, ring)
+    return dict(pins, VSS=ring.bottom_met1())
 
 
 def layout(params=None):
