@@ -34,11 +34,11 @@ The plan was reviewed once before design work, and findings R1 to R12 came out o
    * - R5
      - serious
      - The ``decide`` bench finds the trip point of the extracted comparator first and applies the overdrive about it. The sign check is made at +/-20 mV about zero.
-     - comparator ``spec:delay`` and ``spec:supply_current``. Not built yet (release 1, comparator with its benches).
+     - comparator ``spec:delay`` and ``spec:supply_current``: ``signoff run signoff/comparator.toml`` finds the trip point of the extracted netlist at each corner (about +2.3 mV of systematic offset from wiring) and meets both rows at four corners. ``tests/test_comparator_benches.py`` runs the bench on a stand-in with a 5.2 mV offset, which decides at +/-1 mV about its trip point, and shows the sign check failing at 21 mV.
    * - R6
      - serious
      - The regulator bench is split into ``reg``, ``load`` and ``idle``, CI runs the short form, the four configurations run side by side, and each run has a cost budget.
-     - ``.ci/run`` prints its wall time (built in release 1, step 1). Per-run times are recorded in each datasheet, so far for the primitives' benches and faults in the primitives datasheet.
+     - ``.ci/run`` prints its wall time (built in release 1, step 1). Per-run times are recorded in each datasheet, so far in the primitives and comparator datasheets.
    * - R7
      - serious
      - ``mim_tile`` is a 2 x 2 array over one shield with its unit spacing as a parameter, so that the fault ``cut_mim_spacing`` has a spacing to cut in release 1.
@@ -46,7 +46,7 @@ The plan was reviewed once before design work, and findings R1 to R12 came out o
    * - R8
      - serious
      - Each failing item of a configuration that has run stands on its own pending row, and the lock is narrowed after each first run.
-     - ``signoff run`` checks the lock on every configuration. The primitives configuration has run, and ``signoff/pending`` lists each of its failing items on its own row with no ``primitives:*`` row.
+     - ``signoff run`` checks the lock on every configuration. The primitives and comparator configurations have run, and ``signoff/pending`` lists each of their failing items on its own row with no ``primitives:*`` or ``comparator:*`` row.
    * - R9
      - minor
      - The regulator streams the controller from its DEF with the kit's cell GDS, because the flow's copy of several cells breaks Magic's licon.8a rule.
@@ -64,20 +64,36 @@ The plan was reviewed once before design work, and findings R1 to R12 came out o
      - The compliant sink of R3 gives start-up a finite operating point with the load present from time zero.
      - ldo ``spec:startup``. Not built yet (release 2, regulator benches).
 
-2 Cases of the second review
-============================
+2 Later findings
+================
 
-The second review read the plan and the specification without simulating. Each case that held for the plan is entered below.
+A second reading of the plan and the specification, made without simulation, gave R13. The first review of the built cells gave R14, and a third reading of the comparator, bench and verification sections gave R15 to R17. The table below gives each with its fix and what covers it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 30 30
+   :widths: 5 8 40 30
 
-   * - Case
-     - What holds
-     - Run that shows it
-     - Fix and cover
-   * - 1
-     - With no load the plan has no path from VREG to VSS. Once the controller has turned every switch off after an overshoot, array leakage holds VREG up or pulls it towards VIN, and the ``idle`` bench would still pass on its low ``iq_ua``.
-     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches of release 1, step 1 with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. At 100 C VREG rises by 100 mV in 0.31 ms and reaches 1.63 V after 1 ms. At -40 C it moves 1.2 mV in 1 ms, so it stays where the overshoot left it.
-     - Not built yet (release 2, regulator layout and benches). The regulator needs a bleed from VREG to VSS, counted within the iq limit and stronger than the array's leakage at ff, 100 C and 1.98 V, and the ``idle`` bench must fail unless VREG returns to VREF. Both are held in the ``cell:ldo`` row of the pending list.
+   * - Id
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R13
+     - serious
+     - With no load nothing discharges VREG, so the regulator gets a bleed from VREG to VSS of at least ten times the array's off-state leakage at ff, 100 C and 1.98 V, counted within iq, and ``idle`` also prints ``error_mv`` under an own row.
+     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. With the switch at L = 0.20 um, VREG rises at 100 C by 100 mV in 1.6 ms and reaches 1.63 V after 5 ms. At -40 C it moves 1.2 mV in 1 ms. At L = 0.18 um the same run gave 100 mV in 0.31 ms. The bleed and the ldo ``spec:idle_error`` row are not built yet (release 2, regulator layout and benches), and the ``cell:ldo`` row of the pending list holds them.
+   * - R14
+     - minor
+     - The unit switch is drawn at L = 0.20 um, and the fast, hot, high-supply case is kept as an own corner and row of the primitives configuration.
+     - primitives ``spec:unit_leakage_hot`` at the own corner ff_hot_high (ff, VIN 1.98 V, 100 C, res and cap high): 0.232 nA extracted, against 1.31 nA at 0.18 um from ``tests/cases/crossings/switch_length_leakage_ff.sp``. ``make crossings`` is not built yet (release 1, step 4).
+   * - R15
+     - serious
+     - The own idle row holds the no-load error between -40 and +150 mV with a stretch row at +/-40 mV, and the sizing study's loop model runs no load at ff, -40 C and 1.98 V.
+     - ldo ``spec:idle_error``, ``spec:iq`` and the sizing study. Not built yet (release 2).
+   * - R16
+     - serious
+     - The offset search spans +/-0.3 V in at least 15 steps, and the pair's sides have their own widths so that the half-width patch changes one side.
+     - comparator ``faults:half_width_input`` fails ``spec:offset_band`` in ``signoff run signoff/comparator.toml``, with an offset mean of 99.2 mV at tt, 112.6 mV at ss_hot and 86.3 mV at ff_cold, all inside the search range (which spans -0.3 to +0.31 V in 16 steps). ``tests/test_comparator_benches.py`` shows the search failing just past each end of its range. The ldo ``spec:error`` entry is not built yet (release 2).
+   * - R17
+     - serious
+     - The offset sigma is budgeted at 4.3 mV with a share for the latch, whose area is bought with width, and offset and delay are confirmed at ss, -40 C and 1.62 V.
+     - The comparator sizing runs (comparator datasheet, section 3) and ``signoff run signoff/comparator.toml``: offset sigma 3.35 to 3.65 mV, band -8.7 to +13.2 mV, and delay 1.40 ns at the own corner ss_cold (ss, VIN 1.62 V, -40 C), which CI runs.

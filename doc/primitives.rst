@@ -235,15 +235,16 @@ The cell measures 44.14 um by 43.28 um, and the sign-off run reports ``mim_tile.
 5.2 Capacitance
 ---------------
 
-The ``mim`` bench drives BOT with an AC source at 1 MHz and holds TOP and VSS at AC ground through their own sources. It prints the capacitance from BOT to TOP as ``ctop_ff``, from BOT to the shield as ``cbottom_ff``, and their ratio as ``cbottom_pct``. BOT sits at VIN in DC, although neither capacitance depends on bias. The table gives the sign-off run's figures.
+The ``mim`` bench drives BOT with an AC source at 1 MHz and holds TOP and VSS at AC ground through their own sources. It prints the capacitance from BOT to TOP as ``ctop_ff``, from BOT to the shield as ``cbottom_ff``, and their ratio as ``cbottom_pct``. BOT sits at VIN in DC, although neither capacitance depends on bias. The table gives the sign-off run's figures, including the own corner ff_hot_high of section 1.2, where every row of the configuration runs.
 
-=========  ===========  ==============  ===============
-Corner     ctop_ff      cbottom_ff      cbottom_pct
-=========  ===========  ==============  ===============
-tt         3392.6       157.68          4.65
-ss_hot     3800.4       157.68          4.15
-ff_cold    3008.1       157.68          5.24
-=========  ===========  ==============  ===============
+===========  ===========  ==============  ===============
+Corner       ctop_ff      cbottom_ff      cbottom_pct
+===========  ===========  ==============  ===============
+tt           3392.6       157.68          4.65
+ss_hot       3800.4       157.68          4.15
+ff_cold      3008.1       157.68          5.24
+ff_hot_high  3800.4       157.68          4.15
+===========  ===========  ==============  ===============
 
 At 2 fF/um2 of plate area the tile holds 4 x 400 um2 x 2 fF/um2 = 3200 fF. The kit's model adds 0.15 um to each side of the plate at the typical corner, which gives 3248 fF, and the extraction adds 144 fF of met4-to-met3 wiring between the plates, so the bench's 3392.6 fF at tt is 6% above the hand figure.
 
@@ -326,4 +327,4 @@ deleted_guard_ring   cc_pair's ring drawn into a scratch canvas  ``make check-ri
 9 Sign-off run
 ==============
 
-The sign-off run passes drc, lvs and pex for all seven cells and catches all three faults. It meets unit_leakage, pair_offset_sigma and mirror_ratio_band, and misses mim_bottom_parasitic (section 5.3), which stands on the pending list. The whole run took 16 s of wall time on 8 cores, of which the 86 bench runs took 5 s and the three faults 8 s. ``.ci/run`` on a clean clone, with the tests, the build, the ring check and this run, took 32 s.
+The sign-off run passes drc, lvs and pex for all seven cells and catches all three faults. It meets unit_leakage, unit_leakage_hot, pair_offset_sigma and mirror_ratio_band, and misses mim_bottom_parasitic (section 5.3), which stands on the pending list. The whole run took 15 s of wall time on 8 cores, of which the 88 bench runs took 5 s and the three faults 8 s. ``.ci/run`` runs it beside the comparator's configuration, and its wall time is given in the comparator datasheet.

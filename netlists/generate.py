@@ -80,8 +80,9 @@ def inverter(name, out, inp, p, n_w, p_w):
 
 def comparator_latch(p):
     # Two inverters isolate each latch output from the NAND gates, whose input
-    # load depends on the state held.  Fed directly, that load gave 0.4 to 1 mV
-    # of hysteresis, as large as the 1 mV overdrive of the decide bench.
+    # load depends on the state held.  Fed directly, that load gave 0.3 to 1 mV
+    # of hysteresis, as large as the 1 mV overdrive of the decide bench.  The
+    # inputs drive the lower NMOS of each stack, which moved the trip less.
     lines = [".subckt comparator_latch SN RN OUT VIN VSS"]
     n, pw, l = p["logic_n_w"], p["logic_p_w"], p["logic_l"]
     for side, inp in (("S", "SN"), ("R", "RN")):

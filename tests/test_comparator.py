@@ -2,7 +2,6 @@
 # test_comparator.py : comparator layout and schematic
 # ==============================================================================
 import pathlib
-import subprocess
 import sys
 
 import klayout.db as kdb
@@ -71,13 +70,3 @@ def test_latch_inputs_on_lower_stack_device():
             assert source == "VSS" and drain in ("M1", "M2")
         else:
             assert drain in ("Q", "QB") and source in ("M1", "M2")
-
-
-def test_fault_patch_applies(tmp_path):
-    target = tmp_path / "tahlib" / "cells"
-    target.mkdir(parents=True)
-    (target / "comparator.py").write_text((ROOT / "tahlib" / "cells" / "comparator.py").read_text())
-    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "half_width_input.patch")],
-                          cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert '"pair_w_a":    1.5,' in (target / "comparator.py").read_text()

@@ -3,7 +3,6 @@
 # ==============================================================================
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -12,8 +11,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "comparator"
 STANDIN = ROOT / "tests" / "cases" / "comparator" / "standin.spice"
 POINT = {"vdd": 1.8, "vcm": 1.2, "fclk_mhz": 10.0, "overdrive_mv": 1.0}
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def run(tmp_path, bench, dut=None, **standin):

@@ -57,8 +57,6 @@ def pair_params(p):
     return {"w_a": p["pair_w_a"], "w_b": p["pair_w_b"], "l": p["pair_l"], "nf": p["pair_nf"]}
 
 
-
-
 def _check(p):
     for name in ("tail", "latch_n", "latch_p", "reset"):
         if p[f"{name}_nf"] % 2:
@@ -99,7 +97,7 @@ def _horizontal(canvas, layer, width, cy, x0, x1):
 
 
 def draw(canvas, params=None, x=0.0, y=0.0):
-    """Draw the comparator with the input pair's axis at x and the lower ring's bottom near y."""
+    """Draw the comparator with the input pair's axis at x and the tail's diffusion at y; returns the pin areas."""
     p = dict(PARAMS, **(params or {}))
     _check(p)
     side = {"L": -1, "R": 1}
@@ -129,7 +127,7 @@ def draw(canvas, params=None, x=0.0, y=0.0):
     # Every ring shares one width with the latch block's rings, so that the
     # supply straps between them run straight up their sides.
     block = nand_latch.draw(Canvas("scratch"), p)
-    reach = CLEARANCE + TAP_WIDTH / 2
+    reach = CLEARANCE + TAP_WIDTH / 2                       # device outline to the ring's centreline
     ring_x = snap((block["well"].width - MET1_WIDTH) / 2)
     lower_box = outline([tail] + pair + list(nmos.values()), [pins["GA"], pins["GB"]])
     ring_x = max(ring_x, snap(max(x - lower_box.x0, lower_box.x1 - x) + reach))
@@ -212,16 +210,16 @@ def draw(canvas, params=None, x=0.0, y=0.0):
     _horizontal(canvas, "met3", WIRE3, clock_y, clock_x - WIRE3 / 2,
                 reset_node["R"].gate_bar.cx + WIRE3 / 2)
     bar = tail.gate_bar
-    reach = snap(bar.x0 - BAR_REACH)
-    canvas.box("met1", reach - RISER / 2, bar.y0, bar.x1, bar.y1)
-    via(canvas, "met1", "met2", reach, bar.cy)
-    _horizontal(canvas, "met2", WIRE2, bar.cy, clock_x, reach)
+    tap = snap(bar.x0 - BAR_REACH)
+    canvas.box("met1", tap - RISER / 2, bar.y0, bar.x1, bar.y1)
+    via(canvas, "met1", "met2", tap, bar.cy)
+    _horizontal(canvas, "met2", WIRE2, bar.cy, clock_x, tap)
     via(canvas, "met2", "met3", clock_x, bar.cy)
     clock = _vertical(canvas, "met3", WIRE3, clock_x, bar.cy, clock_y)
 
-    # tail drain to the common source
+    # Tail drain to the common source through the cut alone, since a via1
+    # landing is taller than the source bar and would notch it.
     source = pins["S"]
-    # The cut alone, since a via1 landing is taller than the source bar and would notch it.
     half = rule("via_size") / 2
     canvas.box("met2", tail.drain_bus.x0, tail.drain_bus.y0, tail.drain_bus.x1, source.cy + half + rule("met2_via_enclosure_end"))
     canvas.box("via", tail.drain_bus.cx - half, source.cy - half, tail.drain_bus.cx + half, source.cy + half)

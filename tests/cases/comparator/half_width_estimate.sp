@@ -7,7 +7,9 @@
 * the same rate, I_A / C_A = I_B / C_B.  In the square law that takes
 * Vov_A = Vov_B sqrt(2 C_A / C_B), so the shift is Vov_B (sqrt(2 r) - 1) with
 * r = C_A / C_B, from the junction and overlap capacitance of the op point.
-* The sizes are those of the comparator's parameter table.  Run by 'make cases'.
+* The sizes are those of the comparator's parameter table.  The estimate is
+* given bare, for the schematic, and with 7.5 fF more on each node, about the
+* wiring that the extraction puts on DA and DB.  Run by 'make cases'.
 
 .include ../../../build/cases/models_tt.spice
 
@@ -39,13 +41,15 @@ let pair_a = @m.xa1.msky130_fd_pr__nfet_01v8[capbd] + @m.xa1.msky130_fd_pr__nfet
 let pair_b = @m.xb1.msky130_fd_pr__nfet_01v8[capbd] + @m.xb1.msky130_fd_pr__nfet_01v8[cgdo]
 let latch = @m.xn1.msky130_fd_pr__nfet_01v8[capbs] + @m.xn1.msky130_fd_pr__nfet_01v8[cgso]
 let reset = @m.xr1.msky130_fd_pr__pfet_01v8[capbd] + @m.xr1.msky130_fd_pr__pfet_01v8[cgdo]
-let cap_a = 4 * pair_a + 2 * latch + 2 * reset
-let cap_b = 4 * pair_b + 2 * latch + 2 * reset
-let ratio = cap_a / cap_b
-let shift_mv = overdrive * (sqrt(2 * ratio) - 1) * 1000
-let cap_a_ff = cap_a * 1e15
-let cap_b_ff = cap_b * 1e15
-echo "tt, 1.62 V: 2I/gm $&overdrive V, C_A $&cap_a_ff fF, C_B $&cap_b_ff fF, shift_mv = $&shift_mv"
+foreach wiring 0 7.5e-15
+  let cap_a = 4 * pair_a + 2 * latch + 2 * reset + $wiring
+  let cap_b = 4 * pair_b + 2 * latch + 2 * reset + $wiring
+  let ratio = cap_a / cap_b
+  let shift_mv = overdrive * (sqrt(2 * ratio) - 1) * 1000
+  let cap_a_ff = cap_a * 1e15
+  let cap_b_ff = cap_b * 1e15
+  echo "tt, 1.62 V: 2I/gm $&overdrive V, C_A $&cap_a_ff fF, C_B $&cap_b_ff fF, shift_mv = $&shift_mv"
+end
 .endc
 
 .end

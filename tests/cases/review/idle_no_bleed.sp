@@ -56,10 +56,11 @@ tran 1u 1m uic
 meas tran vreg_end_cold find v(vreg) at=1m
 echo "ff, -40 C, VIN 1.98 V: VREG from 1.35 V to $&vreg_end_cold V after 1 ms"
 option temp=100
-tran 1u 1m uic
+tran 1u 5m uic
 meas tran vreg_end_hot find v(vreg) at=1m
+meas tran vreg_late_hot find v(vreg) at=5m
 meas tran t_up_hot when v(vreg)=1.45 rise=1
-echo "ff, 100 C, VIN 1.98 V: VREG from 1.35 V to $&vreg_end_hot V after 1 ms, 100 mV up after $&t_up_hot s"
+echo "ff, 100 C, VIN 1.98 V: VREG from 1.35 V to $&vreg_end_hot V after 1 ms and $&vreg_late_hot V after 5 ms, 100 mV up after $&t_up_hot s"
 .endc
 
 .end

@@ -11,7 +11,7 @@ make          # build every layout and netlist from source, then sign them off
 make test     # run the tests
 ```
 
-`make` creates a Python environment in `build/venv` on its first run. `python -m tahlib build CELL` writes one layout to `build/gds/CELL.gds`, `make check-rings` runs the guard ring and MiM shield check over every built layout, and `make clean` removes everything generated.
+`make` creates a Python environment in `build/venv` on its first run. `python -m tahlib build CELL` writes one layout to `build/gds/CELL.gds`, `make check-rings` runs the guard ring and MiM shield check over every built layout, `make mc500` runs the comparator's 500-sample offset Monte Carlo and writes its table for the datasheet, `make cases` runs the project's own probe decks, and `make clean` removes everything generated.
 
 ## Required tools
 
