@@ -45,13 +45,15 @@ signoff: build
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# Comparator offset over 500 samples at tt, VIN 1.62 V, 1.2 V common mode, outside CI
-MC500 := $(SIGNOFF) sim signoff/comparator.toml offset --samples 500 --corner tt --at vdd=1.62 --at vcm=1.2
+# Comparator offset over 500 samples at VIN 1.62 V and 1.2 V common mode, each corner, outside CI
+MC500 = $(SIGNOFF) sim signoff/comparator.toml offset --samples 500 --corner $(1) --at vdd=1.62 --at vcm=1.2
 
 mc500: build
-	$(MC500)
-	$(PYTHON) benches/comparator/mc_stats.py build/signoff/comparator.sim.offset/spec/offset \
-	  doc/comparator_mc500.rst --command "$(MC500)"
+	@for corner in tt ss_hot ff_cold; do \
+	  $(call MC500,$$corner) || exit 1; \
+	  $(PYTHON) benches/comparator/mc_stats.py build/signoff/comparator.sim.offset/spec/offset \
+	    doc/comparator_mc500_$$corner.rst --command "$(call MC500,$$corner)" || exit 1; \
+	done
 
 # Own probe cases, run outside CI
 cases: build/cases/models_ff.spice build/cases/models_ss.spice build/cases/models_tt.spice gds

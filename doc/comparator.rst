@@ -126,7 +126,7 @@ The mean of about +2.3 mV is systematic. The schematic's 40 samples have a mean 
 
 ``make mc500`` runs ``signoff sim signoff/comparator.toml offset --samples 500 --corner tt --at vdd=1.62 --at vcm=1.2`` outside CI and writes the table below with ``benches/comparator/mc_stats.py``. Its seeds are 1 to 500, and those of CI's 40 samples at tt are 1 to 40. The offsets of its samples 1 to 40 were compared with those of the sign-off run and are equal. The run took about 5 min on 8 cores. It was made from commit abfb373 with uncommitted changes to documents, probe decks and ``mc_stats.py`` only.
 
-.. include:: comparator_mc500.rst
+.. include:: comparator_mc500_tt.rst
 
 6 Planted fault
 ===============
@@ -163,4 +163,4 @@ Half-width fault.
 8 Run times and CI
 ==================
 
-One offset run takes 5.7 s and one decide run 6.1 s (section 2), within the budget of 10 s a run. The sign-off run takes 2 min 4 s on 8 cores (section 4). ``.ci/run`` runs it beside the primitives configuration.
+One offset run takes 5.7 s and one decide run 6.1 s (section 2), within the budget of 10 s a run. The sign-off run takes 2 min 4 s on 8 cores (section 4). ``.ci/run`` runs it beside the primitives configuration after the tests, the build and the ring check. On a clean clone of commit c6912f0, with an empty HOME, it passed and printed a CI wall time of 149 s.
