@@ -124,9 +124,21 @@ ff_cold    2.268       3.347        -4.359       9.445
 
 The mean of about +2.3 mV is systematic. The schematic's 40 samples have a mean of -1.0 mV, and the difference comes from the extracted wiring.
 
-``make mc500`` runs ``signoff sim signoff/comparator.toml offset --samples 500 --corner tt --at vdd=1.62 --at vcm=1.2`` outside CI and writes the table below with ``benches/comparator/mc_stats.py``. Its seeds are 1 to 500, and those of CI's 40 samples at tt are 1 to 40. The offsets of its samples 1 to 40 were compared with those of the sign-off run and are equal. The run took about 5 min on 8 cores. It was made from commit abfb373 with uncommitted changes to documents, probe decks and ``mc_stats.py`` only.
+``make mc500`` runs ``signoff sim signoff/comparator.toml offset --samples 500 --corner CORNER --at vdd=1.62 --at vcm=1.2`` outside CI at tt, ss_hot and ff_cold in turn, and writes one table for each with ``benches/comparator/mc_stats.py``. Its seeds are 1 to 500 at each corner, and those of CI's 40 samples are 1 to 40. The offsets of samples 1 to 40 at tt were compared with those of the sign-off run and are equal. The three runs took about 12 min in all on 8 cores, 4 min a corner. They were built from commit 568be84. While they ran, the tree took uncommitted changes to documents, tests and the second sizes of the primitives, none of which the comparator's build or benches read, so the tables name the commit as dirty.
+
+The table for tt is given below.
 
 .. include:: comparator_mc500_tt.rst
+
+The table for ss_hot is given below.
+
+.. include:: comparator_mc500_ss_hot.rst
+
+The table for ff_cold is given below.
+
+.. include:: comparator_mc500_ff_cold.rst
+
+Over 500 samples the sigma is 3.27 to 3.57 mV and the band -8.18 to +13.26 mV, inside the limits of 6 mV and +/-18 mV at every corner.
 
 6 Planted fault
 ===============

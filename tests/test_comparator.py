@@ -13,13 +13,7 @@ from tahlib.tech import DBU, TechError
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "netlists"))
 import generate  # noqa: E402
-
-
-def gates(canvas):
-    canvas.merge()
-    found = canvas.region("poly") & canvas.region("diff")
-    well = canvas.region("nwell")
-    return found - well, found & well
+from regions import gates  # noqa: E402
 
 
 def schematic_devices(params):

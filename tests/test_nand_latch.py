@@ -7,15 +7,8 @@ import pytest
 from tahlib import tech
 from tahlib.cells import nand_latch
 from tahlib.cells.comparator import PARAMS
+from regions import gates
 from tahlib.draw import Canvas
-
-
-def gates(canvas):
-    """NMOS and PMOS gates, told apart by the n-well."""
-    canvas.merge()
-    found = canvas.region("poly") & canvas.region("diff")
-    well = canvas.region("nwell")
-    return found - well, found & well
 
 
 def openings(canvas):
