@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/rings_exceptions.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gds netlists test check-rings signoff cases mc500 clean
+.PHONY: all build gds netlists test check-rings signoff tables crossings cases mc500 clean
 
 all: build signoff
 
@@ -29,6 +29,7 @@ gds: $(VENV)/ready
 
 netlists: $(VENV)/ready
 	$(PYTHON) netlists/generate.py
+	$(PYTHON) benches/primitives/sizes.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -44,6 +45,20 @@ signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# Datasheet tables from the last sign-off run of each configuration
+tables: $(VENV)/ready
+	$(PYTHON) doc/tables.py $(CONFIGS)
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := $(wildcard signoff/crossings/*.toml)
+
+crossings: build
+	@status=0; for config in $(CROSSINGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	$(PYTHON) doc/tables.py $(CROSSINGS) || status=1; \
+	exit $$status
 
 # Comparator offset over 500 samples at VIN 1.62 V and 1.2 V common mode, each corner, outside CI
 MC500 = $(SIGNOFF) sim signoff/comparator.toml offset --samples 500 --corner $(1) --at vdd=1.62 --at vcm=1.2

@@ -22,7 +22,7 @@ def main(argv=None):
         check_kit(args.kit)
         names = cells.CELLS if args.cell == ["all"] else args.cell
         for name in names:
-            canvas = cells.module(name).layout()
+            canvas = cells.build(name)
             path = canvas.write(os.path.join(args.out, f"{name}.gds"))
             print(f"wrote {path}")
     except (TechError, KeyError) as error:

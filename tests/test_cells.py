@@ -7,7 +7,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from tahlib.cells import CELLS, module
+from tahlib.cells import CELLS, build, module, ports
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "netlists"))
@@ -26,8 +26,9 @@ def labels(canvas):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_port_labelled_on_metal(cell):
-    canvas = module(cell).layout()
-    assert sorted(labels(canvas)) == sorted(module(cell).PORTS)
+    canvas = build(cell)
+    assert canvas.cell.name == cell
+    assert sorted(labels(canvas)) == sorted(ports(cell))
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -39,7 +40,7 @@ def test_committed_schematic_is_current(cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_schematic_ports_match(cell):
     top = [line for line in generate.text(cell).splitlines() if line.startswith(f".subckt {cell} ")]
-    assert len(top) == 1 and top[0].split()[2:] == module(cell).PORTS
+    assert len(top) == 1 and top[0].split()[2:] == ports(cell)
 
 
 def test_size_moves_both_views():
