@@ -94,18 +94,13 @@ Minimum latch devices (B) miss the sigma limit, and long ones (D) take 19.7 ns t
 4 Sign-off figures
 ==================
 
-The table gives the figures of ``signoff run signoff/comparator.toml`` at each corner, on the extracted netlist. The offset rows use 40 samples at VIN 1.62 V and a common mode of 1.2 V, and the decision rows a 1 mV overdrive at 10 MHz and 1.2 V. The corner ss_cold (ss, VIN 1.62 V, -40 C, res and cap typical) is an own corner of ``signoff/comparator.toml``, where the latch regenerates slowest. Only the delay and supply_current rows run there. The run ends with SIGNOFF PASS.
+The figures of ``signoff run signoff/comparator.toml`` at each corner are listed below, on the extracted netlist. The offset rows use 40 samples at VIN 1.62 V and a common mode of 1.2 V, and the decision rows a 1 mV overdrive at 10 MHz and 1.2 V. The corner ss_cold (ss, VIN 1.62 V, -40 C, res and cap typical) is an own corner of ``signoff/comparator.toml``, where the latch regenerates slowest, and only the delay and supply_current rows run there. The row offset_sigma_1v5 is a stretch row at VIN 1.5 V and 10 samples.
 
-=========  ============  ================  ===========  ===========
-Corner     Sigma (mV)    Band (mV)         Delay (ns)   ivin (uA)
-=========  ============  ================  ===========  ===========
-tt         3.555         -8.37 to 12.96    0.780        2.958
-ss_hot     3.651         -8.68 to 13.23    1.119        2.851
-ff_cold    3.347         -7.77 to 12.31    0.563        3.100
-ss_cold                                    1.396        2.572
-=========  ============  ================  ===========  ===========
+.. include:: tables/comparator_figures.rst
 
-The limits are a sigma of at most 6 mV, a band within +/-18 mV, a delay of at most 10 ns and a current of at most 10 uA. The stretch row offset_sigma_1v5 gives 4.00 mV over 10 samples at tt and VIN 1.5 V, against 6 mV.
+The limits are a sigma of at most 6 mV, a band within +/-18 mV, a delay of at most 10 ns and a current of at most 10 uA, and 6 mV for the stretch row. The checks of the run ended as follows, with SIGNOFF PASS.
+
+.. include:: tables/comparator_checks.rst
 
 The whole run took 2 min 4 s of wall time on 8 cores, of which the 134 bench runs took 63 s and the fault 60 s.
 
@@ -172,7 +167,16 @@ Supply current.
 Half-width fault.
    ``tests/cases/comparator/half_width_estimate.sp`` takes the pair at the start of a decision, with the drains at VIN. 2 I / gm of side B gives an overdrive of 0.390 V. The trip is where DA and DB fall at the same rate, so side A needs sqrt(2 C_A / C_B) times that overdrive, with the drain capacitances 4.56 and 6.69 fF from the op point. That predicts 65.6 mV, and the schematic gives 71.1 mV (``signoff sim`` of the offset bench on the patched schematic, tt, no mismatch). With 7.5 fF of wiring on each node the ratio moves towards one and the estimate to 118.7 mV, against 96.9 mV extracted (the fault's mean of 99.2 mV less the systematic 2.3 mV).
 
-8 Run times and CI
+8 Crossings
+===========
+
+``make crossings`` runs both benches once at every crossing of the specification's ranges, outside CI, through ``signoff/crossings/comparator_crossings.toml``. Its corners are the crossings of the primitives datasheet (section 11), each at its own VIN, and its rows repeat the locked limits with 10 mismatch samples for the offset. The figures of ``signoff run signoff/crossings/comparator_crossings.toml`` are listed below.
+
+.. include:: tables/comparator_crossings_figures.rst
+
+Every row holds at every crossing, and the run ends with SIGNOFF PASS. The slowest decision is 1.40 ns at slow_cold, the case that the own corner ss_cold holds in CI, and the largest current 4.11 uA at fast_hot_high. ``make crossings`` ran this configuration and the primitives' in 43 s on 8 cores.
+
+9 Run times and CI
 ==================
 
 One offset run takes 5.7 s and one decide run 6.1 s (section 2), within the budget of 10 s a run. The sign-off run takes 2 min 4 s on 8 cores (section 4). ``.ci/run`` runs it beside the primitives configuration after the tests, the build and the ring check. On a clean clone of commit c6912f0, with an empty HOME, it passed and printed a CI wall time of 149 s.

@@ -84,7 +84,7 @@ A second reading of the plan and the specification, made without simulation, gav
    * - R14
      - minor
      - The unit switch is drawn at L = 0.20 um, and the fast, hot, high-supply case is kept as an own corner and row of the primitives configuration.
-     - primitives ``spec:unit_leakage_hot`` at the own corner ff_hot_high (ff, VIN 1.98 V, 100 C, res and cap high): 0.232 nA extracted, against 1.31 nA at 0.18 um from ``tests/cases/crossings/switch_length_leakage_ff.sp``. ``make crossings`` is not built yet (release 1, step 4).
+     - primitives ``spec:unit_leakage_hot`` at the own corner ff_hot_high (ff, VIN 1.98 V, 100 C, res and cap high): 0.232 nA extracted, against 1.31 nA at 0.18 um from ``tests/cases/crossings/switch_length_leakage_ff.sp``. ``make crossings`` runs every block's shortest bench at the five crossings of the specification's ranges, fast and hot on high supply among them, and gives 0.232 nA there (primitives datasheet, section 11).
    * - R15
      - serious
      - The own idle row holds the no-load error between -40 and +150 mV with a stretch row at +/-40 mV, and the sizing study's loop model runs no load at ff, -40 C and 1.98 V.
@@ -96,4 +96,4 @@ A second reading of the plan and the specification, made without simulation, gav
    * - R17
      - serious
      - The offset sigma is budgeted at 4.3 mV with a share for the latch, whose area is bought with width, and offset and delay are confirmed at ss, -40 C and 1.62 V.
-     - The comparator sizing runs (comparator datasheet, section 3) and ``signoff run signoff/comparator.toml``: offset sigma 3.35 to 3.65 mV, band -8.7 to +13.2 mV, and delay 1.40 ns at the own corner ss_cold (ss, VIN 1.62 V, -40 C), which CI runs.
+     - The comparator sizing runs (comparator datasheet, section 3) and ``signoff run signoff/comparator.toml``: offset sigma 3.35 to 3.65 mV, band -8.7 to +13.2 mV, and delay 1.40 ns at the own corner ss_cold (ss, VIN 1.62 V, -40 C), which CI runs. ``make crossings`` gives an offset sigma of 2.99 mV over 10 samples and the same 1.40 ns at the slow, cold crossing (comparator datasheet, section 8).

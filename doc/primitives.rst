@@ -327,4 +327,58 @@ deleted_guard_ring   cc_pair's ring drawn into a scratch canvas  ``make check-ri
 9 Sign-off run
 ==============
 
-The sign-off run passes drc, lvs and pex for all seven cells and catches all three faults. It meets unit_leakage, unit_leakage_hot, pair_offset_sigma and mirror_ratio_band, and misses mim_bottom_parasitic (section 5.3), which stands on the pending list. The whole run took 15 s of wall time on 8 cores, of which the 88 bench runs took 5 s and the three faults 8 s. ``.ci/run`` runs it beside the comparator's configuration, and its wall time is given in the comparator datasheet.
+The sign-off run passes drc, lvs and pex for all fourteen cells (section 10 adds the second sizes) and catches all three faults. It meets every gating row but mim_bottom_parasitic (section 5.3), which stands on the pending list. The whole run took 22 s of wall time on 8 cores. ``.ci/run`` runs it beside the comparator's configuration, and its wall time is given in the comparator datasheet.
+
+The figures of every row at every corner are listed below, on the extracted netlists. The row mim_bottom_parasitic_4x4 is printed only (section 10).
+
+.. include:: tables/primitives_figures.rst
+
+The areas of the cells are listed below.
+
+.. include:: tables/primitives_areas.rst
+
+The checks of the run ended as follows.
+
+.. include:: tables/primitives_checks.rst
+
+10 Second sizes
+===============
+
+Each primitive is also signed off at a second size, drawn by the same generator and typed out by the same writer of ``netlists/generate.py`` from the first size's parameter table with the changes below. The second sizes are cells of their own names, listed with their changes in ``tahlib/cells/__init__.py``. Their benches are generated from the first size's decks by ``benches/primitives/sizes.py``, which changes only the cell under test and, for the mirror, the ratio.
+
+==================  ====================================  ==============================
+Cell                Change from the first size            Row
+==================  ====================================  ==============================
+unit_switch_nf4     switch_nf 4, cap_nf 4                 unit_leakage_nf4
+switch_array_4x8    rows 4, columns 8 (32 units)          none, as for the first size
+ptap_ring_nf4       w 2.0 um, nf 4                        none
+nwell_ring_nf4      w 2.0 um, nf 4                        none
+cc_pair_w6          w_a and w_b 6.0 um (twice the area)   pair_offset_sigma_w6
+mirror_1to4         ratio 4 (O O R O O)                   mirror_ratio_band_1to4
+mim_tile_4x4        rows 4, columns 4                     mim_bottom_parasitic_4x4
+==================  ====================================  ==============================
+
+Each own row holds the second size to the limit of the locked row of its first size. The table of section 9 gives both sizes. The unit at four fingers leaks twice as much (0.464 nA at ff_hot_high). The pair at twice the area gives a sigma of 1.66 mV against 2.49 mV. The kit's mismatch parameters give 1.57 mV for the wider pair and 2.35 mV for the first (section 3.2), so both sizes measure 6% above their estimate. The mirror at 1:4 gives a band of -2.27% to +1.94%.
+
+The 4 x 4 MiM tile gives 5.15% at ff_cold against 5%, lower than the 5.24% of the 2 x 2 tile because its edge is shorter for its area, but above the limit for the reason given in section 5.3. The locked pending list admits no own row of the primitives, so the row is printed only (stretch) and its miss stands on the pending list as ``miss:mim_tile_4x4_bottom_parasitic``.
+
+11 Crossings
+============
+
+``make crossings`` runs each primitive's bench once at every crossing of the specification's ranges, outside CI, through ``signoff/crossings/primitives_crossings.toml``. That configuration has the crossings below as its own corners, and rows that repeat the locked limits with 10 mismatch samples where the locked rows take 40.
+
+==============  =======  ======  =======  ==========
+Crossing        Process  VIN     Temp     Res, cap
+==============  =======  ======  =======  ==========
+slow_cold       ss       1.62 V  -40 C    typical
+fast_hot_low    ff       1.62 V  100 C    typical
+fast_hot_high   ff       1.98 V  100 C    typical
+slow_passives   ss       1.62 V  27 C     low
+fast_passives   ff       1.98 V  27 C     high
+==============  =======  ======  =======  ==========
+
+The figures of ``signoff run signoff/crossings/primitives_crossings.toml`` are listed below.
+
+.. include:: tables/primitives_crossings_figures.rst
+
+Every row holds at every crossing except mim_bottom_parasitic at slow_passives (5.24%), where low MiM density meets nominal wiring as at ff_cold (section 5.3). It cannot be mended by the tile's size and is listed as ``crossing:mim_tile:slow_passives``. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 43 s on 8 cores.
