@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/rings_exceptions.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gds netlists test check-rings signoff tables crossings cases mc500 clean
+.PHONY: all build gds netlists ctrl test check-rings signoff tables crossings cases mc500 cosim clean
 
 all: build signoff
 
@@ -22,7 +22,7 @@ $(VENV)/ready: pyproject.toml
 # ------------------------------------------------------------------------------
 # Layouts and schematics
 # ------------------------------------------------------------------------------
-build: netlists gds
+build: netlists gds ctrl
 
 gds: $(VENV)/ready
 	$(PYTHON) -m tahlib build all
@@ -30,6 +30,23 @@ gds: $(VENV)/ready
 netlists: $(VENV)/ready
 	$(PYTHON) netlists/generate.py
 	$(PYTHON) benches/primitives/sizes.py
+
+# ------------------------------------------------------------------------------
+# Controller, placed and routed by OpenROAD-flow-scripts
+# ------------------------------------------------------------------------------
+FLOW_WORK := build/flow
+CTRL_GDS  := $(FLOW_WORK)/results/sky130hd/ldo_ctrl/base/6_final.gds
+
+ctrl: $(CTRL_GDS)
+
+# The flow starts from nothing each time, since it keeps no record of its inputs.
+$(CTRL_GDS): rtl/ldo_ctrl.v rtl/ldo_ctrl_params.vh $(wildcard flow/ldo_ctrl/*)
+	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "ctrl: FLOW_HOME holds no OpenROAD-flow-scripts"; exit 1; }
+	rm -rf $(FLOW_WORK)/results $(FLOW_WORK)/logs $(FLOW_WORK)/reports $(FLOW_WORK)/objects
+	mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/ldo_ctrl/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) \
+	  > $(FLOW_WORK)/flow.log 2>&1 || { tail -30 $(FLOW_WORK)/flow.log; echo "ctrl: the flow failed"; exit 1; }
+	@test -f $@ || { echo "ctrl: the flow wrote no $@"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -90,6 +107,29 @@ cases: build/cases/models_ff.spice build/cases/models_ss.spice build/cases/model
 build/cases/models_%.spice:
 	mkdir -p $(dir $@)
 	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n' "$(PDK_ROOT)" $* > $@
+
+# ------------------------------------------------------------------------------
+# Controller co-simulation
+# ------------------------------------------------------------------------------
+COSIM := build/cosim
+
+# Icarus takes the synchroniser's first step from X to 0 as a falling edge and
+# clears ctrl at once.  --x-initial-edge gives the two-state model the same edge.
+$(COSIM)/ldo_ctrl.so: rtl/ldo_ctrl.v rtl/ldo_ctrl_params.vh
+	rm -rf $(COSIM)/ldo_ctrl_obj_dir $@
+	mkdir -p $(COSIM)
+	cd $(COSIM) && { ngspice vlnggen -- --x-initial-edge -I$(CURDIR)/rtl $(CURDIR)/rtl/ldo_ctrl.v \
+	  > vlnggen.log 2>&1 && test -f ldo_ctrl.so; } || { cat vlnggen.log; echo "cosim: no ldo_ctrl.so"; exit 1; }
+
+cosim: $(COSIM)/ldo_ctrl.so
+	@OMP_NUM_THREADS=1 ngspice -b benches/cosim/ldo_ctrl_cosim.sp > $(COSIM)/ldo_ctrl_cosim.txt 2>&1 \
+	  || { cat $(COSIM)/ldo_ctrl_cosim.txt; echo "cosim: ngspice failed"; exit 1; }
+	@if grep -q -i -E 'error|warning|cannot open|failed to load' $(COSIM)/ldo_ctrl_cosim.txt; then \
+	  cat $(COSIM)/ldo_ctrl_cosim.txt; echo "cosim: ngspice error"; exit 1; \
+	fi
+	@count=$$(grep -c -E '^cycle [0-9]+ units [0-9]+$$' $(COSIM)/ldo_ctrl_cosim.txt); \
+	[ "$$count" -gt 0 ] || { echo "cosim: no result"; exit 1; }; \
+	echo "cosim: $$count cycles in $(COSIM)/ldo_ctrl_cosim.txt"
 
 clean:
 	rm -rf build

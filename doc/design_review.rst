@@ -54,7 +54,7 @@ The plan was reviewed once before design work, and findings R1 to R12 came out o
    * - R10
      - minor
      - The controller registers on the falling edge, half a cycle after the comparator decides.
-     - ldo_ctrl ``slack`` and the ldo benches. Not built yet (release 2, controller).
+     - ldo_ctrl ``slack``: ``signoff run signoff/ldo_ctrl.toml`` times ``cmp`` from the rising edge to the falling-edge registers with an input budget of 20 ns, and gives a setup slack of 27.1 ns at ss_100C_1v60 and a hold slack of 0.128 ns at ff_n40C_1v95. The ldo benches are not built yet (release 2).
    * - R11
      - minor
      - The stretch row undershoot stays listed as unmet at about 100 pF, with the analysis and the best figure.

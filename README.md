@@ -11,7 +11,7 @@ make          # build every layout and netlist from source, then sign them off
 make test     # run the tests
 ```
 
-`make` creates a Python environment in `build/venv` on its first run. `python -m tahlib build CELL` writes one layout to `build/gds/CELL.gds`, `make check-rings` runs the guard ring and MiM shield check over every built layout, `make tables` writes the datasheets' figure tables from the last sign-off run, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes their tables, `make mc500` runs the comparator's 500-sample offset Monte Carlo and writes its tables, `make cases` runs the project's own probe decks, and `make clean` removes everything generated.
+`make` creates a Python environment in `build/venv` on its first run. `python -m tahlib build CELL` writes one layout to `build/gds/CELL.gds`, `make ctrl` places and routes the controller with OpenROAD-flow-scripts (`$FLOW_HOME`), `make cosim` runs it in ngspice through d_cosim, `make check-rings` runs the guard ring and MiM shield check over every built layout, `make tables` writes the datasheets' figure tables from the last sign-off run, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes their tables, `make mc500` runs the comparator's 500-sample offset Monte Carlo and writes its tables, `make cases` runs the project's own probe decks, and `make clean` removes everything generated.
 
 ## Required tools
 
@@ -20,7 +20,9 @@ The tools below must be on the machine. They are not installed by the Makefile.
 | tool | use |
 |------|-----|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification |
-| ngspice 45 | benches |
+| ngspice 45 | benches, and d_cosim with `ngspice vlnggen` |
+| Icarus Verilog, Verilator, Yosys, OpenROAD | controller bench, co-simulation, synthesis and layout |
+| OpenROAD-flow-scripts in `$FLOW_HOME` | the controller's flow |
 | Magic, Netgen, KLayout | called by `signoff` |
 | SKY130 kit in `$PDK_ROOT/sky130A` | models, rules and cells |
 | Python 3.11 or later with `venv` | generators and tests |
@@ -33,7 +35,8 @@ A cell or block is signed off only where the last line of `signoff run signoff/N
 |------|----------|
 | `tahlib/` | technology layer, drawing helpers, devices, cells and the ring and shield check |
 | `netlists/` | schematics, typed out by `netlists/generate.py` from each cell's parameter table |
-| `benches/` | ngspice decks that `signoff` runs |
+| `benches/` | ngspice decks that `signoff` runs, and the controller's co-simulation deck |
+| `rtl/`, `tb/`, `designs/`, `flow/` | the controller's Verilog, testbench, design description and flow set-up |
 | `signoff/` | configurations, locked limits and the pending list; `signoff/crossings/` holds the configurations that `make crossings` runs outside CI |
 | `doc/` | datasheets, their generated tables and the design review table; `doc/index.rst` lists every cell |
 | `tests/` | pytest tests and their inputs |
