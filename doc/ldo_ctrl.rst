@@ -94,4 +94,4 @@ The clock skew is 0.102 ns and the clock slew 68 ps. The power of the bench's tr
 7 Run times
 ===========
 
-The flow took 77 s of wall time on this machine, and ``signoff run signoff/ldo_ctrl.toml`` 24 s.
+The flow took 77 s of wall time on this machine (``make ctrl`` alone, 68 s on a later run), and ``signoff run signoff/ldo_ctrl.toml`` 24 s. ``.ci/run`` builds the controller with the other cells and runs its sign-off beside the primitives' and the comparator's. On a clean clone of commit 642d592, with an empty HOME, it passed and printed a CI wall time of 260 s.
