@@ -138,7 +138,7 @@ Over 500 samples the sigma is 3.27 to 3.57 mV and the band -8.18 to +13.26 mV, i
 6 Planted fault
 ===============
 
-``tests/faults/half_width_input.patch`` halves ``pair_w_a`` in the comparator's parameter table, so that side A (INP) is drawn and netlisted at 1.5 um a finger. ``make build`` rebuilds both views, lvs still passes, and the fault run of ``signoff run signoff/comparator.toml`` simulates offset_band alone, which fails at every corner. The offsets of that run are listed below.
+``tests/faults/half_width_input.patch`` halves ``pair_w_a`` in the comparator's parameter table, so that side A (INP) is drawn and netlisted at 1.5 um a finger. ``make netlists gds`` rebuilds both views, on which drc and lvs still pass (``signoff run signoff/comparator.toml --only lvs,drc`` on a patched copy of the tree), and the fault run of ``signoff run signoff/comparator.toml`` simulates offset_band alone, which fails at every corner. The offsets of that run are listed below.
 
 =========  ==========  ===========  =================
 Corner     Mean (mV)   Sigma (mV)   Band (mV)
