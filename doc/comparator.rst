@@ -74,7 +74,7 @@ On this machine one extracted run of ``offset.sp`` takes 5.7 s and one of ``deci
 3 Sizing
 ========
 
-The sizes were chosen from the runs below, all on the schematic. Sigma is ``signoff sim signoff/comparator.toml offset --schematic --corner tt --at vdd=1.62 --at vcm=1.2 --samples 40``. The delay is ``signoff sim signoff/comparator.toml decide --schematic`` at the three sign-off corners and at the own corner ss_cold (ss, VIN 1.62 V, -40 C). Each run changed only the parameters named. Point A, which was chosen, had one reset finger of 1.0 um in place of the present two of 0.5 um. The schematic of the final table gives 3.54 mV and 0.43 to 0.85 ns.
+The sizes were chosen from the runs below, all on the schematic. Sigma is ``signoff sim signoff/comparator.toml offset --schematic --corner tt --at vdd=1.62 --at vcm=1.2 --samples 40``. The delay is ``signoff sim signoff/comparator.toml decide --schematic`` at the three sign-off corners and at the own corner ss_cold (ss, VIN 1.62 V, -40 C). Each point ran on a copy of the tree whose parameter table changed only in the parameters named, with its schematic written again by ``netlists/generate.py``. Point A, which was chosen, had one reset finger of 1.0 um in place of the present two of 0.5 um. The schematic of the final table gives 3.54 mV and 0.43 to 0.85 ns.
 
 =====  ==================================  ===========  ==========  ============  ============  ===========
 Point  Change from the table above         Sigma (mV)   Mean (mV)   Delay, tt     Delay, ss     ivin, tt
@@ -117,7 +117,7 @@ ss_hot     2.278       3.651        -4.620       10.096
 ff_cold    2.268       3.347        -4.359       9.445
 =========  ==========  ===========  ===========  ==============
 
-The mean of about +2.3 mV is systematic. The schematic's 40 samples have a mean of -1.0 mV, and the difference comes from the extracted wiring.
+The mean of about +2.3 mV is systematic. Without mismatch the extracted netlist trips at +2.35 mV and the schematic at +0.005 mV (``signoff sim signoff/comparator.toml offset --samples 0 --corner tt --at vdd=1.62 --at vcm=1.2``, with and without ``--schematic``), so it comes from the extracted wiring.
 
 ``make mc500`` runs ``signoff sim signoff/comparator.toml offset --samples 500 --corner CORNER --at vdd=1.62 --at vcm=1.2`` outside CI at tt, ss_hot and ff_cold in turn, and writes one table for each with ``benches/comparator/mc_stats.py``. Its seeds are 1 to 500 at each corner, and those of CI's 40 samples are 1 to 40. The offsets of samples 1 to 40 at tt were compared with those of the sign-off run and are equal. The three runs took about 12 min in all on 8 cores, 4 min a corner. They were built from commit 568be84. While they ran, the tree took uncommitted changes to documents, tests and the second sizes of the primitives, none of which the comparator's build or benches read, so the tables name the commit as dirty.
 
