@@ -31,7 +31,7 @@ Tail                nfet    2.0     0.2      2
 Latch NMOS          nfet    3.0     0.18     2 a side
 Latch PMOS          pfet    3.0     0.18     2 a side
 Reset switches      pfet    0.5     0.15     2 each, on XL, XR, DA and DB
-Inverters, NAND     nfet    1.0     0.15     1 each (ten devices)
+Inverters, NAND     nfet    1.0     0.15     1 each (eight devices)
 Inverters, NAND     pfet    1.0     0.15     1 each (eight devices)
 Output inverters    nfet    1.0     0.15     1 each (two devices)
 Output inverters    pfet    2.0     0.15     1 each (two devices)
