@@ -1,8 +1,8 @@
 * offset.sp : comparator input offset of one sample by bisection
 * ==============================================================================
 * Each trial holds the differential input for two clock cycles and reads OUT
-* at the end.  The search starts from +/-0.3 V and halves the bracket 16 times,
-* to under 0.01 mV.
+* at the end.  The search starts from -0.3 V and +0.31 V and halves the bracket
+* 16 times, to under 0.01 mV.
 
 XDUT clk inp inn out vin 0 comparator
 

@@ -25,7 +25,8 @@ DECKS = {
 def text(name):
     first, cell = DECKS[name]
     base = SIZES[cell][0]
-    source = open(os.path.join(FOLDER, f"{first}.sp")).read()
+    with open(os.path.join(FOLDER, f"{first}.sp")) as handle:
+        source = handle.read()
     title, banner, rest = source.split("\n", 2)
     rest, count = re.subn(rf"^(XDUT .*) {base}$", rf"\1 {cell}", rest, flags=re.M)
     if count != 1:
