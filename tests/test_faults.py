@@ -12,7 +12,7 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 def test_patches_found():
     assert {path.stem for path in PATCHES} >= {"cut_mim_spacing", "open_unit_gate", "deleted_guard_ring",
-                                               "half_width_input"}
+                                               "half_width_input", "inverted_sense"}
 
 
 @pytest.mark.parametrize("path", PATCHES, ids=lambda path: path.stem)
