@@ -19,7 +19,7 @@ The inverters between the StrongARM and the NAND latch are there because of hyst
 1.2 Devices
 -----------
 
-The device sizes come from the parameter table of ``tahlib/cells/comparator.py`` and are listed below. W is the width of one finger. Every device with more than one finger has an even count, so that it is its own mirror image in the layout.
+The device sizes come from the parameter table of ``tahlib/cells/comparator.py``, which takes the NAND latch's sizes from the table of ``tahlib/cells/nand_latch.py``, and are listed below. W is the width of one finger. Every device with more than one finger has an even count, so that it is its own mirror image in the layout.
 
 ==================  ======  ======  =======  ==========================================
 Device              Type    W (um)  L (um)   Fingers

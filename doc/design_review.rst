@@ -2,7 +2,7 @@
 Design review table
 ===================
 
-The plan was reviewed once before design work, and findings R1 to R12 came out of that review. The table below gives each finding with its severity, the fix that the plan now carries, and the test or run that covers it. A covering test that does not exist yet is marked "not built yet" with the step of the plan's order of work that builds it.
+The architecture was reviewed once before any cell was drawn, and findings R1 to R12 came out of that review. The table below gives each finding with its severity, the fix that the architecture now carries, and the test or run that covers it. A covering test that does not exist yet is marked "not built yet" with the release step that builds it.
 
 1 Findings of the first review
 ==============================
@@ -13,7 +13,7 @@ The plan was reviewed once before design work, and findings R1 to R12 came out o
 
    * - Id
      - Severity
-     - Fix in the plan
+     - Fix
      - Covered by
    * - R1
      - serious
@@ -67,7 +67,7 @@ The plan was reviewed once before design work, and findings R1 to R12 came out o
 2 Later findings
 ================
 
-A second reading of the plan and the specification, made without simulation, gave R13. The first review of the built cells gave R14, and a third reading of the comparator, bench and verification sections gave R15 to R17. The table below gives each with its fix and what covers it.
+A second reading of the architecture and the specification, made without simulation, gave R13. The first review of the built cells gave R14, and a third reading of the comparator, bench and verification sections gave R15 to R17. The table below gives each with its fix and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ A second reading of the plan and the specification, made without simulation, gav
 
    * - Id
      - Severity
-     - Fix in the plan
+     - Fix
      - Covered by
    * - R13
      - serious
@@ -97,3 +97,25 @@ A second reading of the plan and the specification, made without simulation, gav
      - serious
      - The offset sigma is budgeted at 4.3 mV with a share for the latch, whose area is bought with width, and offset and delay are confirmed at ss, -40 C and 1.62 V.
      - The comparator sizing runs (comparator datasheet, section 3) and ``signoff run signoff/comparator.toml``: offset sigma 3.35 to 3.65 mV, band -8.7 to +13.2 mV, and delay 1.40 ns at the own corner ss_cold (ss, VIN 1.62 V, -40 C), which CI runs. ``make crossings`` gives an offset sigma of 2.99 mV over 10 samples and the same 1.40 ns at the slow, cold crossing (comparator datasheet, section 8).
+
+3 Findings of the release 2 review
+==================================
+
+The review of the release 1 cells gave R18, checked by hand on the kit's Magic capacitance table, and a reading of the sizing, bench and budget sections with the release 1 figures gave R19 to R22. The table below gives those that release 1's cells already answer. R19 to R21 concern the sizing study and the regulator benches and are added with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30
+
+   * - Id
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - serious
+     - The met2 shield of ``mim_tile`` gave 5.24% at ff_cold in sign-off and 5.98% in Magic's high-cap extraction against the 5% limit, because met3 over met2 is 131 aF/um2 at high cap, 5.9% of the MiM at any unit size. The shield is on met1 (45.2 aF/um2 at high cap), with no met2 between it and the plates.
+     - primitives ``spec:mim_bottom_parasitic`` and ``spec:mim_bottom_parasitic_4x4``: ``signoff run signoff/primitives.toml`` gives 1.67% to 2.11% on the 2 x 2 tile and 1.64% to 2.07% on the 4 x 4 tile at every corner, and ``make crossings`` at most 2.11% and 2.07% (at slow_passives). Magic's hrhc extraction gives 2.10% (primitives datasheet, section 5.3).
+   * - R22
+     - minor
+     - The shield check took the whole merged met3 touching a capm as the bottom plate, so a met3 strap leaving a tile would need shield along its length. The plate is now the capm grown by the met3 enclosure.
+     - ``tests/test_ring_check.py``: a met3 strap leaving the plate passes, a shield on met2 alone fails, met2 between the plate and the shield fails, and margins of 1.0 um and 0.995 um pass and fail. ``make check-rings`` passes on every built cell.

@@ -205,7 +205,7 @@ Without mismatch, ``signoff sim signoff/primitives.toml mirror --samples 0`` giv
 5.1 Design
 ----------
 
-The tile is a 2 x 2 array of sky130_fd_pr__cap_mim_m3_1 units on one met3 bottom plate, which encloses the capm by 0.14 um and widens by 1 um on the left for its pin. Each top plate goes up through via3 to one met4 plate over all four units. A met2 shield tied to VSS covers the bottom plate grown by 1 um on every side, with no opening. The unit spacing is a parameter.
+The tile is a 2 x 2 array of sky130_fd_pr__cap_mim_m3_1 units on one met3 bottom plate, which encloses the capm by 0.14 um and widens by 1 um on the left for its pin. Each top plate goes up through via3 to one met4 plate over all four units. A met1 shield tied to VSS covers the bottom plate grown by 1 um on every side, with no opening, and no met2 lies between the shield and the plate. Moscaps may be placed under the shield, where they take VSS from it through their diffusion contacts and bring their gates out on poly or li1 beyond its edge. The representative tile holds none. The unit spacing is a parameter.
 
 The parameters of the representative size are listed below.
 
@@ -227,7 +227,7 @@ Pin     Layer  Function
 ======  =====  ==================================
 TOP     met4   top plate
 BOT     met3   bottom plate, on its left tab
-VSS     met2   shield
+VSS     met1   shield
 ======  =====  ==================================
 
 The cell measures 44.14 um by 43.28 um, and the sign-off run reports ``mim_tile.area_um2`` as 1910.4.
@@ -240,24 +240,34 @@ The ``mim`` bench drives BOT with an AC source at 1 MHz and holds TOP and VSS at
 ===========  ===========  ==============  ===============
 Corner       ctop_ff      cbottom_ff      cbottom_pct
 ===========  ===========  ==============  ===============
-tt           3392.6       157.68          4.65
-ss_hot       3800.4       157.68          4.15
-ff_cold      3008.1       157.68          5.24
-ff_hot_high  3800.4       157.68          4.15
+tt           3392.6       63.60           1.87
+ss_hot       3800.4       63.60           1.67
+ff_cold      3008.1       63.60           2.11
+ff_hot_high  3800.4       63.60           1.67
 ===========  ===========  ==============  ===============
 
 At 2 fF/um2 of plate area the tile holds 4 x 400 um2 x 2 fF/um2 = 3200 fF. The kit's model adds 0.15 um to each side of the plate at the typical corner, which gives 3248 fF, and the extraction adds 144 fF of met4-to-met3 wiring between the plates, so the bench's 3392.6 fF at tt is 6% above the hand figure.
 
-The bottom plate measures 42.14 um by 41.28 um. With the extraction's met3-to-met2 coefficients of 86.19 aF/um2 and 69.85 aF/um of edge, it gives 1739.5 x 0.08619 + 166.8 x 0.06985 = 161.6 fF to the shield, against the extracted 157.7 fF. Divided by the 3248 fF of the MiM alone, that is 4.97%, and the bench's 4.65% at tt is lower because its divisor also holds the 144 fF of wiring.
+The bottom plate measures 42.14 um by 41.28 um, 1739.5 um2 with 166.8 um of edge. The extraction's met3-to-met1 coefficients are 34.54 aF/um2 of area and 54.81 aF/um of edge at nominal. The area term alone gives 1739.5 x 0.03454 = 60.1 fF, and the whole edge term adds 166.8 x 0.05481 = 9.1 fF, 69.2 fF in all. The extracted 63.6 fF lies between the two, because Magic weakens the edge term with the distance to the shield's own edge. Divided by the 3248 fF of the MiM alone, the hand figure is 2.13%, and the bench gives 1.87% at tt, whose divisor also holds the 144 fF of wiring. The 4 x 4 tile's plate (84.14 um by 83.28 um) gives 242.0 fF by area and 260.4 fF with the whole edge term, against the extracted 249.1 fF.
 
 Note that the extracted 144 fF of met4 over met3 lies under the capm, where the capm screens met3 from met4, so it is counted twice. It adds about 4% to the tile capacitance and lowers the share by the same fraction.
 
 5.3 Bottom-plate share over corners
 -----------------------------------
 
-The row mim_bottom_parasitic is missed. signoff extracts the wiring once at nominal, while the MiM model follows each corner's cap setting, so ff_cold pairs a low MiM density with nominal wiring (5.24%) and ss_hot a high density with nominal wiring (4.15%). Magic's own corner variants move the wiring with the corner. ``tests/cases/mim/extract_variants.tcl`` (run by ``make cases``) extracts the tile with the nominal, hrhc and lrlc variants, and the kit's MiM density and width offset at each corner are taken from its capacitor parameters. At high cap met3 over met2 is 131 aF/um2 against 2.231 fF/um2 of MiM, so the plate area alone gives a share of 5.9% at any unit size, and no tile of this structure meets 5% there.
+signoff extracts the wiring once at nominal, while the MiM model follows each corner's cap setting, so ff_cold pairs a low MiM density with nominal wiring and gives the highest share. Magic's own corner variants move the wiring with the corner. ``tests/cases/mim/extract_variants.tcl`` (run by ``make cases``) extracts the tile with the nominal, hrhc and lrlc variants, and the kit's MiM density and width offset at each corner are taken from its capacitor parameters. For the variants, the MiM's own capacitance is the kit's formula, 4 CA (W + dW)^2, with each corner's CA and dW, and the share is the BOT to VSS capacitance over that and the wiring between the plates. The table gives both for the met1 shield.
 
-Three sizes were tried. Each was simulated on its extracted netlist with ``signoff sim signoff/primitives.toml mim`` and extracted again with the variants probe. For the variants, the MiM's own capacitance is the kit's formula, 4 CA (W + dW)^2, with each corner's CA and dW, and the share is the BOT to VSS capacitance over that and the wiring between the plates.
+=========  =================  ==================  ============
+Variant    BOT to VSS (fF)    TOP to BOT (fF)     Share
+=========  =================  ==================  ============
+nom        63.60              3248.2 + 144.4      1.87 %
+hrhc       83.54              3656.0 + 327.8      2.10 %
+lrlc       47.35              2863.7 + 98.9       1.60 %
+=========  =================  ==================  ============
+
+At high cap met3 over met1 is 45.2 aF/um2 against 2.231 fF/um2 of MiM, so the plate area gives about 2.0% at any unit size. Both tiles meet 5% at every sign-off corner (section 9) and at every crossing (section 11).
+
+The shield was first drawn on met2, and the row was missed with it. At high cap met3 over met2 is 131 aF/um2, so the plate area alone gave a share of 5.9% at any unit size. Three sizes of the met2-shielded tile were tried, each simulated on its extracted netlist with ``signoff sim signoff/primitives.toml mim`` and extracted again with the variants probe. They are kept below as the record of why the shield moved to met1.
 
 ==========  =======  ===========================  ===========================
 Unit (um)   Tab      signoff tt, ss_hot, ff_cold  Variants nom, hrhc, lrlc
@@ -267,7 +277,7 @@ Unit (um)   Tab      signoff tt, ss_hot, ff_cold  Variants nom, hrhc, lrlc
 40 x 40     1.0 um   4.37, 3.92, 4.91 %           4.37, 5.68, 3.45 %
 ==========  =======  ===========================  ===========================
 
-The 40 um tile had a spacing of 0.84 um. It passes signoff's pairing of nominal wiring with each corner, but it still gives 5.68% at high cap by the variants, for four times the area. The 20 um tile is kept, and the row stays on the pending list with this analysis.
+The 40 um tile had a spacing of 0.84 um. Its size changed only the edge share, and it still gave 5.68% at high cap by the variants. With met2 the 20 um tile gave 157.7 fF from BOT to the shield at nominal, against 63.6 fF with met1.
 
 6 ptap_ring and nwell_ring
 ==========================
@@ -305,11 +315,11 @@ Guard rings and the MiM shield cannot be seen by extraction, so ``tahlib/checks/
 
 - Every NMOS (poly over diff outside nwell) lies in the hole of a closed p-tap ring, a tap ring wholly in psdm and outside nwell.
 - Every PMOS (poly over diff in nwell) lies in the hole of a closed n-well ring, a tap ring wholly in nsdm and nwell.
-- Every MiM (a capm polygon) has its met3 bottom plate, grown by 1 um with square corners, wholly over met2.
+- Every MiM (a capm polygon) touches met3, and its plate (the capm grown by the met3 enclosure of 0.14 um) grown again by 1 um with square corners lies wholly over met1, with no met2 over the plate itself.
 
-A ring is closed when its tap is one polygon with one hole, li1 and met1 over the tap each form one polygon with one hole, and squares of 1 um centred on its licon cuts, and again on its mcon cuts, leave no part of the tap bare. Cuts 1 um apart centre to centre therefore pass, and cuts 1.005 um apart fail. Devices in subcells whose names start with ``sky130_fd_`` are left out. An exception needs an entry with its cell, kind, a point inside the device and a reason in ``signoff/rings_exceptions.toml``, which holds none. A missing, garbled or empty input, or a malformed exception, ends the check with exit code 2. A device that fails gives a line with the cell, the device's kind and place and the words "ring missing" or "shield missing", and exit code 1.
+A ring is closed when its tap is one polygon with one hole, li1 and met1 over the tap each form one polygon with one hole, and squares of 1 um centred on its licon cuts, and again on its mcon cuts, form an unbroken band around the ring. A gap shows as a bare piece of tap that reaches from the ring's inner edge to its outer edge, so the rule does not depend on the ring's width. Cuts 1 um apart centre to centre therefore pass, and cuts 1.005 um apart fail. The plate is taken from the capm rather than from the merged met3, so that a met3 strap that leaves a tile needs no shield along its length. Devices in subcells whose names start with ``sky130_fd_`` are left out. An exception needs an entry with its cell, kind, a point inside the device and a reason in ``signoff/rings_exceptions.toml``, which holds none. A missing, garbled or empty input, or a malformed exception, ends the check with exit code 2. A device that fails gives a line with the cell, the device's kind and place and the words "ring missing" or "shield missing", and exit code 1.
 
-``tests/test_ring_check.py`` runs the check on layouts written by ``tests/cases/rings/layouts.py``. It covers contact gaps of exactly 1 um and of 1.005 um for licon and mcon, shield margins of 1.0 um and 0.995 um and a shield with an opening, rings broken in tap, li1 or met1 alone, devices in the wrong kind of ring or in none, a kit subcell and an own subcell, exceptions with and without a reason and a stale one, and a missing, garbled, truncated or absent GDS. The check passes on all seven cells of this datasheet.
+``tests/test_ring_check.py`` runs the check on layouts written by ``tests/cases/rings/layouts.py``. It covers contact gaps of exactly 1 um and of 1.005 um for licon and mcon in rings 0.41 um and 1.2 um wide, a 1.2 um ring with its cuts 0.5 um apart, shield margins of 1.0 um and 0.995 um, a shield with an opening, a shield on met2 alone, met2 between the plate and the shield, a met3 strap leaving the plate, rings broken in tap, li1 or met1 alone, devices in the wrong kind of ring or in none, a kit subcell and an own subcell, exceptions with and without a reason and a stale one, and a missing, garbled, truncated or absent GDS. The check passes on all seven cells of this datasheet.
 
 8 Planted faults
 ================
@@ -327,9 +337,9 @@ deleted_guard_ring   cc_pair's ring drawn into a scratch canvas  ``make check-ri
 9 Sign-off run
 ==============
 
-The sign-off run passes drc, lvs and pex for all fourteen cells (section 10 adds the second sizes) and catches all three faults. It meets every gating row but mim_bottom_parasitic (section 5.3), which stands on the pending list. The whole run took 22 s of wall time on 8 cores. ``.ci/run`` runs it beside the comparator's configuration, and its wall time is given in the comparator datasheet.
+The sign-off run passes drc, lvs and pex for all fourteen cells (section 10 adds the second sizes) and catches all three faults. It meets every row and ends ``SIGNOFF PASS``. The whole run took 20 s of wall time on 8 cores. ``.ci/run`` runs it beside the comparator's configuration, and its wall time is given in the comparator datasheet.
 
-The figures of every row at every corner are listed below, on the extracted netlists. The row mim_bottom_parasitic_4x4 is printed only (section 10).
+The figures of every row at every corner are listed below, on the extracted netlists.
 
 .. include:: tables/primitives_figures.rst
 
@@ -360,7 +370,7 @@ mim_tile_4x4        rows 4, columns 4                     mim_bottom_parasitic_4
 
 Each own row holds the second size to the limit of the locked row of its first size. The table of section 9 gives both sizes. The unit at four fingers leaks twice as much (0.464 nA at ff_hot_high). The pair at twice the area gives a sigma of 1.66 mV against 2.49 mV. The kit's mismatch parameters give 1.57 mV for the wider pair and 2.35 mV for the first (section 3.2), so both sizes measure 6% above their estimate. The mirror at 1:4 gives a band of -2.27% to +1.94%.
 
-The 4 x 4 MiM tile gives 5.15% at ff_cold against 5%, lower than the 5.24% of the 2 x 2 tile because its edge is shorter for its area, but above the limit for the reason given in section 5.3. The locked pending list admits no own row of the primitives, so the row is printed only (stretch) and its miss stands on the pending list as ``miss:mim_tile_4x4_bottom_parasitic``.
+The 4 x 4 MiM tile gives 2.07% at ff_cold, a little under the 2.11% of the 2 x 2 tile because its edge is shorter for its area. Its row gates like the others.
 
 11 Crossings
 ============
@@ -381,4 +391,4 @@ The figures of ``signoff run signoff/crossings/primitives_crossings.toml`` are l
 
 .. include:: tables/primitives_crossings_figures.rst
 
-Every row holds at every crossing except mim_bottom_parasitic at slow_passives (5.24%), where low MiM density meets nominal wiring as at ff_cold (section 5.3). It cannot be mended by the tile's size and is listed as ``crossing:mim_tile:slow_passives``. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 43 s on 8 cores.
+Every row holds at every crossing. The bottom-plate share is highest at slow_passives, 2.11% for the 2 x 2 tile and 2.07% for the 4 x 4 tile, where low MiM density meets nominal wiring as at ff_cold (section 5.3). With the met2 shield the 2 x 2 tile gave 5.24% there. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 41 s on 8 cores.

@@ -70,7 +70,7 @@ def mim_tile(p):
     lines = [".subckt mim_tile TOP BOT VSS"]
     for index in range(p["rows"] * p["columns"]):
         lines.append(f"XC{index + 1} TOP BOT {DEVICES['mim']} W={p['unit_w']} L={p['unit_l']}")
-    return "MiM units over a met2 shield tied to VSS", lines
+    return "MiM units over a met1 shield tied to VSS", lines
 
 
 def inverter(name, out, inp, p, n_w, p_w):

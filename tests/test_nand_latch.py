@@ -1,12 +1,14 @@
 # ==============================================================================
 # test_nand_latch.py : comparator output latch layout
 # ==============================================================================
+import subprocess
+import sys
+
 import klayout.db as kdb
 import pytest
 
 from tahlib import tech
 from tahlib.cells import nand_latch
-from tahlib.cells.comparator import PARAMS
 from regions import gates
 from tahlib.draw import Canvas
 
@@ -49,7 +51,7 @@ def test_pins_labelled_on_their_metals():
 
 
 def test_inputs_mirror_symmetric():
-    pins = nand_latch.draw(Canvas("latch"), PARAMS, 2.0, 3.0)
+    pins = nand_latch.draw(Canvas("latch"), nand_latch.PARAMS, 2.0, 3.0)
     box = pins["bbox"]
     assert (box.x0, box.y0) == (2.0, 3.0)
     sn, rn = pins["SN"], pins["RN"]
@@ -72,4 +74,11 @@ def test_sides_mirror_symmetric(layer):
 def test_size_moves_gate_widths():
     nmos, _ = gates(nand_latch.layout({"logic_n_w": 2.0}))
     widths = sorted(round(polygon.bbox().height() * tech.DBU, 3) for polygon in nmos.each())
-    assert widths == [PARAMS["buffer_n_w"]] * 2 + [2.0] * 8
+    assert widths == [nand_latch.PARAMS["buffer_n_w"]] * 2 + [2.0] * 8
+
+
+def test_imports_no_comparator():
+    found = subprocess.run([sys.executable, "-c", "import sys, tahlib.cells.nand_latch; "
+                            "print('tahlib.cells.comparator' in sys.modules)"],
+                           capture_output=True, text=True, check=True)
+    assert found.stdout.strip() == "False"

@@ -119,10 +119,18 @@ def test_mim_shield_margin():
     canvas = module("mim_tile").layout()
     canvas.merge()
     plate = canvas.region("met3").bbox()
-    shield = canvas.region("met2").bbox()
+    shield = canvas.region("met1").bbox()
     margin = module("mim_tile").PARAMS["margin"]
     assert round((plate.left - shield.left) * DBU, 3) == margin
     assert round((shield.top - plate.top) * DBU, 3) == margin
+
+
+def test_mim_shield_on_met1_alone():
+    canvas = module("mim_tile").layout()
+    assert canvas.region("met2").is_empty()
+    assert canvas.region("met1").merged().count() == 1
+    labels = {shape.text.string for shape in canvas.cell.shapes(canvas.index("met1_lbl")).each()}
+    assert labels == {"VSS"}
 
 
 # ------------------------------------------------------------------------------

@@ -39,13 +39,19 @@ def exceptions_file(tmp_path, text):
 # ------------------------------------------------------------------------------
 # Contact pitch and shield margin at their limits
 # ------------------------------------------------------------------------------
-def test_contacts_one_micron_apart_pass(cases, capsys):
-    code, lines = run(capsys, cases["ring_pitch"])
-    assert code == 0
-    assert lines[-2:] == ["ring_pitch: 1 nmos, 0 pmos, 0 mim checked", "rings: PASS"]
+@pytest.mark.parametrize("case", ["ring_pitch", "wide_pitch", "wide_ring"])
+def test_contacts_one_micron_apart_pass(cases, capsys, case):
+    code, lines = run(capsys, cases[case])
+    assert code == 0, lines
+    assert lines[-2:] == [f"{case}: 1 nmos, 0 pmos, 0 mim checked", "rings: PASS"]
 
 
-@pytest.mark.parametrize("case, words", [("licon_gap", "a licon gap"), ("mcon_gap", "an mcon gap")])
+@pytest.mark.parametrize("case, words", [
+    ("licon_gap", "a licon gap"),
+    ("mcon_gap", "an mcon gap"),
+    ("wide_licon_gap", "a licon gap"),
+    ("wide_mcon_gap", "an mcon gap"),
+])
 def test_gap_past_one_micron_fails(cases, capsys, case, words):
     code, lines = run(capsys, cases[case])
     assert code == 1
@@ -53,15 +59,26 @@ def test_gap_past_one_micron_fails(cases, capsys, case, words):
     assert lines[-1] == "rings: FAIL"
 
 
-def test_shield_margin_passes(cases, capsys):
-    assert run(capsys, cases["shield_margin"])[0] == 0
+@pytest.mark.parametrize("case", ["shield_margin", "shield_strap"])
+def test_shield_passes(cases, capsys, case):
+    code, lines = run(capsys, cases[case])
+    assert code == 0, lines
+    assert lines[-2:] == [f"{case}: 0 nmos, 0 pmos, 1 mim checked", "rings: PASS"]
 
 
-@pytest.mark.parametrize("case", ["shield_short", "shield_opening"])
+@pytest.mark.parametrize("case", ["shield_short", "shield_opening", "shield_met2_only"])
 def test_shield_short_fails(cases, capsys, case):
     code, lines = run(capsys, cases[case])
     assert code == 1
     assert lines[0].startswith(f"{case}: mim at (5.000, 5.000): shield missing (")
+    assert lines[0].endswith("um2 of the bottom plate grown by 1 um is not over met1)")
+
+
+def test_met2_under_plate_fails(cases, capsys):
+    code, lines = run(capsys, cases["shield_met2_between"])
+    assert code == 1
+    assert lines[0] == ("shield_met2_between: mim at (5.000, 5.000): shield missing "
+                        "(4.000 um2 of met2 lies between the bottom plate and the met1 shield)")
 
 
 # ------------------------------------------------------------------------------
@@ -102,19 +119,10 @@ def test_own_subcell_checked(cases, capsys):
 
 
 def test_every_case_in_one_run(cases, capsys):
-    paths = [path for name, path in cases.items() if name != "wide_ring"]
-    code, lines = run(capsys, *paths)
+    code, lines = run(capsys, *cases.values())
     assert code == 1
-    assert len([line for line in lines if "missing (" in line]) == 11
-    assert len([line for line in lines if line.endswith(" checked")]) == len(paths)
-
-
-# The contact rule is checked by covering the whole tap with 1 um squares, so a
-# ring wider than about 1 um fails even with its contacts 0.5 um apart.
-@pytest.mark.xfail(strict=True, reason="miss:ring_check_wide_ring, listed in signoff/pending")
-def test_wide_ring_with_close_contacts_passes(cases, capsys):
-    code, lines = run(capsys, cases["wide_ring"])
-    assert code == 0, lines
+    assert len([line for line in lines if "missing (" in line]) == 15
+    assert len([line for line in lines if line.endswith(" checked")]) == len(cases)
 
 
 # ------------------------------------------------------------------------------

@@ -34,12 +34,8 @@ PARAMS = {
     "reset_l":     0.15,
     "reset_nf":    2,
 
-    # NAND set-reset latch and output inverters
-    "logic_n_w":   1.0,
-    "logic_p_w":   1.0,
-    "logic_l":     0.15,
-    "buffer_n_w":  1.0,
-    "buffer_p_w":  2.0,
+    # NAND set-reset latch and output inverters, sized in nand_latch.py
+    **nand_latch.PARAMS,
 }
 
 PORTS = ["CLK", "INP", "INN", "OUT", "VIN", "VSS"]

@@ -1,5 +1,5 @@
 # ==============================================================================
-# mim_tile.py : 2 x 2 MiM units over a met2 shield
+# mim_tile.py : 2 x 2 MiM units over a met1 shield
 # ==============================================================================
 from tahlib.devices import mim
 from tahlib.draw import Canvas, Rect, bound
@@ -35,9 +35,11 @@ def draw(canvas, params=None, x=0.0, y=0.0):
     span = bound(unit.capm for unit in units)
 
     # plates and shield
+    # The shield is on met1 with no met2 above it, because met3 over met2
+    # alone gives 5.9% of the MiM at high cap.
     top = canvas.rect("met4", span)
     plate = canvas.box("met3", span.x0 - TAB, span.y0 - enclosure, span.x1 + enclosure, span.y1 + enclosure)
-    shield = canvas.rect("met2", plate.grow(p["margin"]))
+    shield = canvas.rect("met1", plate.grow(p["margin"]))
     return {
         "TOP": top,
         "BOT": Rect(plate.x0, plate.y0, span.x0 - enclosure, plate.y1),
@@ -48,6 +50,6 @@ def draw(canvas, params=None, x=0.0, y=0.0):
 def layout(params=None):
     canvas = Canvas("mim_tile")
     pins = draw(canvas, params)
-    for net, metal in (("TOP", "met4"), ("BOT", "met3"), ("VSS", "met2")):
+    for net, metal in (("TOP", "met4"), ("BOT", "met3"), ("VSS", "met1")):
         canvas.pin(metal, net, pins[net])
     return canvas

@@ -12,6 +12,14 @@ from tahlib.devices.ring import CLEARANCE, TAP_WIDTH
 from tahlib.draw import Canvas, Rect, bound, outline, via
 from tahlib.tech import rule, snap
 
+PARAMS = {
+    "logic_n_w":   1.0,   # NAND NMOS width (um)
+    "logic_p_w":   1.0,   # NAND PMOS width (um)
+    "logic_l":     0.15,  # gate length of every device (um)
+    "buffer_n_w":  1.0,   # output inverter NMOS width (um)
+    "buffer_p_w":  2.0,   # output inverter PMOS width (um)
+}
+
 PORTS = ["SN", "RN", "OUT", "VIN", "VSS"]
 METALS = {"SN": "met2", "RN": "met2", "OUT": "met2", "VIN": "met1", "VSS": "met1"}
 
@@ -195,9 +203,6 @@ def draw(canvas, params, x=0.0, y=0.0):
 
 
 def layout(params=None):
-    # comparator.py imports this module, so its table is read only here
-    from tahlib.cells.comparator import PARAMS
-
     canvas = Canvas("comparator_latch")
     pins = draw(canvas, dict(PARAMS, **(params or {})))
     for net in PORTS:

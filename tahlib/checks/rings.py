@@ -10,7 +10,7 @@ import klayout.db as kdb
 from tahlib import tech
 
 KIT_PREFIX = "sky130_fd_"
-SHIELD_MARGIN = 1.0       # met2 beyond the MiM bottom plate (um)
+SHIELD_MARGIN = 1.0       # met1 beyond the MiM bottom plate (um)
 GDS_HEADER = b"\x00\x06\x00\x02"
 KINDS = ("nmos", "pmos", "mim")
 ENTRY_KEYS = {"cell", "device", "at", "reason"}
@@ -128,17 +128,32 @@ class Shapes:
 # Rings
 # ------------------------------------------------------------------------------
 def contact_gap(shapes, ring, cuts):
-    """True when squares of the pitch centred on the cuts leave part of the ring bare."""
+    """True when the cuts leave a gap over the pitch somewhere along the ring.
+
+    Squares of the pitch centred on the cuts form an unbroken band around a
+    ring whose neighbouring cuts are at most one pitch apart.  A gap shows as
+    a bare piece of tap that reaches from the ring's inner edge to its outer
+    edge, whatever the ring's width.
+    """
     pitch = shapes.units(tech.rule("ring_contact_pitch_max"))
 
     # Work at twice the database unit, so that a square centred on a cut of
     # odd size stays on the grid and cuts exactly one pitch apart still meet.
+    double = kdb.ICplxTrans(2.0)
     squares = kdb.Region()
     for cut in cuts.each():
         box = cut.bbox()
         x, y = box.left + box.right, box.bottom + box.top
         squares.insert(kdb.Box(x - pitch, y - pitch, x + pitch, y + pitch))
-    return not (ring.transformed(kdb.ICplxTrans(2.0)) - squares).is_empty()
+    band = ring.transformed(double)
+    bare = (band - squares).merged()
+    if bare.is_empty():
+        return False
+
+    hull = kdb.Region([kdb.Polygon(list(polygon.each_point_hull())) for polygon in band.each()])
+    inside = hull - band
+    outside = hull.sized(1) - hull
+    return not bare.interacting(inside).interacting(outside).is_empty()
 
 
 def ring_kind(shapes, ring):
@@ -215,15 +230,23 @@ def devices(shapes):
 
 
 def shield_finding(shapes, capm):
-    plate = shapes["met3"].interacting(kdb.Region(capm))
-    if plate.is_empty():
+    """The plate is the capm grown by the met3 enclosure, so a met3 strap
+    that leaves the tile needs no shield along its length."""
+    if shapes["met3"].interacting(kdb.Region(capm)).is_empty():
         return "shield missing (no met3 bottom plate touches it)"
-    grown = plate.sized(shapes.units(SHIELD_MARGIN))
-    bare = grown - shapes["met2"]
-    if bare.is_empty():
-        return None
-    area = bare.area() * shapes.dbu ** 2
-    return f"shield missing ({area:.3f} um2 of the bottom plate grown by {SHIELD_MARGIN:g} um is not over met2)"
+    plate = kdb.Region(capm).sized(shapes.units(tech.rule("met3_capm_enclosure")))
+
+    bare = plate.sized(shapes.units(SHIELD_MARGIN)) - shapes["met1"]
+    if not bare.is_empty():
+        area = bare.area() * shapes.dbu ** 2
+        return (f"shield missing ({area:.3f} um2 of the bottom plate grown by {SHIELD_MARGIN:g} um "
+                "is not over met1)")
+
+    between = plate & shapes["met2"]
+    if not between.is_empty():
+        area = between.area() * shapes.dbu ** 2
+        return f"shield missing ({area:.3f} um2 of met2 lies between the bottom plate and the met1 shield)"
+    return None
 
 
 def check_cell(layout, top, exceptions):

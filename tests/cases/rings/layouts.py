@@ -9,12 +9,9 @@ import klayout.db as kdb
 from tahlib.devices import mos, ring_around
 from tahlib.draw import Canvas, Rect
 
-# ring of boxes, widths as in tahlib.devices.ring
-TAP      = 0.41
-LI       = 0.33
-MET1     = 0.29
-IMPLANT  = 0.66
-WELL     = 0.77
+# ring of boxes, widths as in tahlib.devices.ring, and a wide ring
+NARROW   = {"tap": 0.41, "li": 0.33, "met1": 0.29, "implant": 0.66, "well": 0.77}
+WIDE     = {"tap": 1.2, "li": 1.1, "met1": 1.0, "implant": 1.45}
 CUT      = 0.17
 CENTRE   = Rect(-2.0, -2.0, 3.0, 3.0)   # centreline, five 1 um pitches a side
 MOVED    = (1.0, 3.0)                   # contact moved 5 nm to open one 1.005 um gap
@@ -23,6 +20,7 @@ OPENING  = (0.35, 0.65)                 # break in the top side, between two con
 # MiM
 CAPM     = Rect(0.0, 0.0, 10.0, 10.0)
 PLATE    = 0.14                         # met3 beyond capm
+STRAP    = (10.14, 4.0, 30.0, 6.0)      # met3 leaving the plate to the right
 
 
 # ------------------------------------------------------------------------------
@@ -44,33 +42,33 @@ def band(canvas, layer, width, opening=None):
     frame(canvas, layer, CENTRE.grow(width / 2), CENTRE.grow(-width / 2), opening)
 
 
-def contact_points():
-    """Every corner and every 1 um along the centreline."""
+def contact_points(step=1.0):
+    """Every corner and every step along the centreline."""
     c = CENTRE
-    xs = [c.x0 + step for step in range(int(c.width) + 1)]
-    ys = [c.y0 + step for step in range(int(c.height) + 1)]
-    points = {(x, y) for x in xs for y in (c.y0, c.y1)}
-    points |= {(x, y) for x in (c.x0, c.x1) for y in ys}
+    count = int(round(c.width / step))
+    offsets = [index * step for index in range(count + 1)]
+    points = {(c.x0 + d, y) for d in offsets for y in (c.y0, c.y1)}
+    points |= {(x, c.y0 + d) for d in offsets for x in (c.x0, c.x1)}
     return sorted(points)
 
 
-def box_ring(canvas, kind, moved=None, broken=None):
-    """A ring on CENTRE with cuts exactly 1 um apart.
+def box_ring(canvas, kind, moved=None, broken=None, widths=NARROW, step=1.0):
+    """A ring on CENTRE with cuts step apart.
 
     moved is the cut layer (licon or mcon) whose contact at MOVED goes 5 nm
     right, and broken the layer (tap, li or met1) opened at OPENING.  The
     n-well of an ntap ring is a frame under the ring only, so that a device
     inside stays out of the well.
     """
-    for layer, width in (("tap", TAP), ("li", LI), ("met1", MET1)):
-        band(canvas, layer, width, OPENING if layer == broken else None)
-    band(canvas, "psdm" if kind == "ptap" else "nsdm", IMPLANT)
+    for layer in ("tap", "li", "met1"):
+        band(canvas, layer, widths[layer], OPENING if layer == broken else None)
+    band(canvas, "psdm" if kind == "ptap" else "nsdm", widths["implant"])
     if kind == "ntap":
-        band(canvas, "nwell", WELL)
+        band(canvas, "nwell", widths["well"])
 
     half = CUT / 2
     for layer in ("licon", "mcon"):
-        for x, y in contact_points():
+        for x, y in contact_points(step):
             if layer == moved and (x, y) == MOVED:
                 x += 0.005
             canvas.box(layer, x - half, y - half, x + half, y + half)
@@ -80,14 +78,14 @@ def nfet(canvas, x=0.0, y=0.0):
     return mos(canvas, "nfet", 1.0, 0.15, 1, x, y)
 
 
-def shield(canvas, margin, opening=False):
+def shield(canvas, margin, opening=False, layer="met1"):
     canvas.rect("capm", CAPM)
     plate = canvas.rect("met3", CAPM.grow(PLATE))
     outer = plate.grow(margin)
     if opening:
-        frame(canvas, "met2", outer, Rect(4.0, 4.0, 6.0, 6.0))
+        frame(canvas, layer, outer, Rect(4.0, 4.0, 6.0, 6.0))
     else:
-        canvas.rect("met2", outer)
+        canvas.rect(layer, outer)
 
 
 def nested(canvas, child):
@@ -156,18 +154,40 @@ def shield_opening(canvas):
     shield(canvas, 1.0, opening=True)
 
 
+def shield_met2_only(canvas):
+    shield(canvas, 1.0, layer="met2")
+
+
+def shield_met2_between(canvas):
+    shield(canvas, 1.0)
+    canvas.box("met2", 4.0, 4.0, 6.0, 6.0)
+
+
+def shield_strap(canvas):
+    """A met3 strap runs from the plate far past the shield."""
+    shield(canvas, 1.0)
+    canvas.box("met3", *STRAP)
+
+
 def wide_ring(canvas):
     """A 1.2 um ring with contacts 0.5 um apart on its centreline only."""
     nfet(canvas)
-    for layer, width in (("tap", 1.2), ("li", 1.1), ("met1", 1.0)):
-        band(canvas, layer, width)
-    band(canvas, "psdm", 1.45)
-    c, half = CENTRE, CUT / 2
-    steps = [index * 0.5 for index in range(11)]
-    points = {(c.x0 + d, y) for d in steps for y in (c.y0, c.y1)} | {(x, c.y0 + d) for d in steps for x in (c.x0, c.x1)}
-    for layer in ("licon", "mcon"):
-        for x, y in sorted(points):
-            canvas.box(layer, x - half, y - half, x + half, y + half)
+    box_ring(canvas, "ptap", widths=WIDE, step=0.5)
+
+
+def wide_pitch(canvas):
+    nfet(canvas)
+    box_ring(canvas, "ptap", widths=WIDE)
+
+
+def wide_licon_gap(canvas):
+    nfet(canvas)
+    box_ring(canvas, "ptap", moved="licon", widths=WIDE)
+
+
+def wide_mcon_gap(canvas):
+    nfet(canvas)
+    box_ring(canvas, "ptap", moved="mcon", widths=WIDE)
 
 
 def in_kit_cell(canvas):
@@ -183,7 +203,8 @@ def in_own_cell(canvas):
 CASES = {draw.__name__: draw for draw in (
     ring_pitch, licon_gap, mcon_gap, li_broken, met1_broken, tap_broken, no_ring,
     pmos_in_ptap, nmos_in_nwell, shield_margin, shield_short, shield_opening,
-    in_kit_cell, in_own_cell, wide_ring,
+    shield_met2_only, shield_met2_between, shield_strap,
+    in_kit_cell, in_own_cell, wide_ring, wide_pitch, wide_licon_gap, wide_mcon_gap,
 )}
 
 
