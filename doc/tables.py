@@ -138,13 +138,13 @@ def commit():
     return done.stdout.strip()
 
 
-def write(config, runs, out):
+def write(config, runs, out, named=None):
     """The three tables of one configuration's run, named after the configuration's file."""
     name = pathlib.Path(config).stem
     folder = pathlib.Path(runs) / name
     report = read_report(folder / "report.json")
     values = read_values(folder / "spec" / "values.csv")
-    head = banner(report, f"signoff run {config}", commit())
+    head = banner(report, f"signoff run {config}", named or commit())
     out = pathlib.Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
@@ -161,9 +161,11 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/signoff", help="signoff's output folder")
     parser.add_argument("--out", default="doc/tables")
     args = parser.parse_args(argv)
+    # The commit is named once, before the first table makes the tree dirty.
     try:
+        named = commit()
         for config in args.configs:
-            for path in write(config, args.runs, args.out):
+            for path in write(config, args.runs, args.out, named):
                 print(f"wrote {path}")
     except TableError as error:
         print(f"tables: {error}", file=sys.stderr)

@@ -94,3 +94,17 @@ def test_bad_report_fails(tmp_path, report, words):
 def test_main_fails_without_run(tmp_path, capsys):
     assert tables.main(["signoff/absent.toml", "--runs", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
     assert "tables:" in capsys.readouterr().err
+
+
+def test_main_names_one_commit_for_every_configuration(tmp_path, monkeypatch, capsys):
+    for name in ("first", "second"):
+        folder = tmp_path / "runs" / name
+        (folder / "spec").mkdir(parents=True)
+        (folder / "spec" / "values.csv").write_text(VALUES)
+        (folder / "report.json").write_text(json.dumps(dict(REPORT, name=name)))
+    names = iter(["abc1234", "abc1234-dirty"])
+    monkeypatch.setattr(tables, "commit", lambda: next(names))
+    assert tables.main(["signoff/first.toml", "signoff/second.toml",
+                        "--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out")]) == 0
+    for name in ("first", "second"):
+        assert "at commit abc1234;" in (tmp_path / "out" / f"{name}_figures.rst").read_text()

@@ -139,13 +139,12 @@ def contact_gap(shapes, ring, cuts):
 
     # Work at twice the database unit, so that a square centred on a cut of
     # odd size stays on the grid and cuts exactly one pitch apart still meet.
-    double = kdb.ICplxTrans(2.0)
     squares = kdb.Region()
     for cut in cuts.each():
         box = cut.bbox()
         x, y = box.left + box.right, box.bottom + box.top
         squares.insert(kdb.Box(x - pitch, y - pitch, x + pitch, y + pitch))
-    band = ring.transformed(double)
+    band = ring.transformed(kdb.ICplxTrans(2.0))
     bare = (band - squares).merged()
     if bare.is_empty():
         return False
