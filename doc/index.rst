@@ -7,7 +7,7 @@ tahlib is a library of SKY130 cells drawn by Python generators with klayout.db, 
 1 Cells
 =======
 
-The cells of release 1 are listed below. A cell is signed off where its configuration's last line is SIGNOFF PASS. Both configurations of release 1 end with SIGNOFF PASS. The areas are those of ``signoff run signoff/primitives.toml`` and ``signoff run signoff/comparator.toml`` at commit 285ac3c, as the tables of ``make tables`` give them.
+The cells of release 1 are listed below. A cell is signed off where its configuration's last line is SIGNOFF PASS. Both configurations of release 1 end with SIGNOFF PASS. The areas are those of ``signoff run signoff/primitives.toml`` and ``signoff run signoff/comparator.toml`` at commit b40f945, as the tables of ``make tables`` give them.
 
 ==================  ========================================  ===========  ==============================  =================  =======
 Cell                Size                                      Area (um2)   Pins                            Configuration      Verdict

@@ -337,7 +337,7 @@ deleted_guard_ring   cc_pair's ring drawn into a scratch canvas  ``make check-ri
 9 Sign-off run
 ==============
 
-The sign-off run passes drc, lvs and pex for all fourteen cells (section 10 adds the second sizes) and catches all three faults. It meets every row and ends ``SIGNOFF PASS``. The whole run took 20 s of wall time on 8 cores. ``.ci/run`` runs it beside the comparator's configuration, and its wall time is given in the comparator datasheet.
+The sign-off run passes drc, lvs and pex for all fourteen cells (section 10 adds the second sizes) and catches all three faults. It meets every row and ends ``SIGNOFF PASS``. The whole run took 17 s of wall time on 8 cores at commit 884916e. ``.ci/run`` runs it beside the comparator's configuration, and its wall time is given in the comparator datasheet.
 
 The figures of every row at every corner are listed below, on the extracted netlists.
 
@@ -391,4 +391,4 @@ The figures of ``signoff run signoff/crossings/primitives_crossings.toml`` are l
 
 .. include:: tables/primitives_crossings_figures.rst
 
-Every row holds at every crossing. The bottom-plate share is highest at slow_passives, 2.11% for the 2 x 2 tile and 2.07% for the 4 x 4 tile, where low MiM density meets nominal wiring as at ff_cold (section 5.3). With the met2 shield the 2 x 2 tile gave 5.24% there. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 41 s on 8 cores.
+Every row holds at every crossing. The bottom-plate share is highest at slow_passives, 2.11% for the 2 x 2 tile and 2.07% for the 4 x 4 tile, where low MiM density meets nominal wiring as at ff_cold (section 5.3). With the met2 shield the 2 x 2 tile gave 5.24% there. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 35 s on 8 cores at commit 8dbc9d8.
