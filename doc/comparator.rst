@@ -179,4 +179,4 @@ Every row holds at every crossing, and the run ends with SIGNOFF PASS. The slowe
 9 Run times and CI
 ==================
 
-One offset run takes 5.7 s and one decide run 6.1 s (section 2), within the budget of 10 s a run. The sign-off run takes 2 min 4 s on 8 cores (section 4). ``.ci/run`` runs it beside the primitives configuration after the tests, the build and the ring check. On a clean clone of commit 7f4ad49, with an empty HOME, it passed and printed a CI wall time of 161 s, and 260 s at commit 642d592 with the controller's flow and sign-off added.
+One offset run takes 5.7 s and one decide run 6.1 s (section 2), within the budget of 10 s a run. The sign-off run takes 2 min 4 s on 8 cores (section 4). ``.ci/run`` runs it beside the primitives configuration after the tests, the build and the ring check. On a clean clone of commit 7f4ad49, with an empty HOME, it passed and printed a CI wall time of 161 s, 260 s at commit 642d592 with the controller's flow and sign-off added, and 256 s at commit a37c7d4 with the met1 shield.
