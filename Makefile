@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/rings_exceptions.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gds netlists ctrl test check-rings signoff tables crossings cases mc500 cosim clean
+.PHONY: all build gds netlists ctrl test check-rings signoff tables crossings cases mc500 cosim sizing loop-cosim clean
 
 all: build signoff
 
@@ -103,6 +103,15 @@ cases: build/cases/models_ff.spice build/cases/models_ss.spice build/cases/model
 	  grep -E '^C[0-9]+ (BOT VSS|TOP BOT) ' build/cases/mim/mim_tile_$$variant.spice | sed "s/^/$$variant: /" \
 	    || { echo "mim_tile_$$variant.spice: no result"; exit 1; }; \
 	done
+	@mkdir -p build/cases/vlnggen && cp tests/cases/vlnggen/wide_port.v tests/cases/vlnggen/wide_port.cir build/cases/vlnggen/
+	@cd build/cases/vlnggen && { ngspice vlnggen wide_port.v > vlnggen.log 2>&1 && test -f wide_port.so; } \
+	  || { echo "wide_port: vlnggen built no library"; exit 1; }
+	@cd build/cases/vlnggen && ngspice -b wide_port.cir 2>&1 | grep -E '^tt, wide_port' \
+	  || { echo "wide_port.cir: no result"; exit 1; }
+	@cp tests/cases/vlnggen/missing_library.cir build/cases/vlnggen/
+	@cd build/cases/vlnggen && { ngspice -b missing_library.cir > missing_library.log 2>&1; code=$$?; \
+	  grep -E '^tt, missing_library' missing_library.log | sed "s/$$/, ngspice exit $$code/"; } \
+	  || { echo "missing_library.cir: no result"; exit 1; }
 
 build/cases/models_%.spice:
 	mkdir -p $(dir $@)
@@ -113,16 +122,21 @@ build/cases/models_%.spice:
 # ------------------------------------------------------------------------------
 COSIM := build/cosim
 
+# The library is built from the wrapper that generate.py writes with the deck.
+# It gives ctrl and dir_n byte-wide ports, because the vlnggen shim misreads
+# output bits from 32 up.
+#
 # Icarus takes the synchroniser's first step from X to 0 as a falling edge and
 # clears ctrl at once.  --x-initial-edge gives the two-state model the same edge.
-$(COSIM)/ldo_ctrl.so: rtl/ldo_ctrl.v rtl/ldo_ctrl_params.vh
-	rm -rf $(COSIM)/ldo_ctrl_obj_dir $@
+$(COSIM)/ldo_ctrl_cosim.so: rtl/ldo_ctrl.v rtl/ldo_ctrl_params.vh benches/cosim/generate.py
+	rm -rf $(COSIM)/ldo_ctrl_cosim_obj_dir $@
 	mkdir -p $(COSIM)
-	cd $(COSIM) && { ngspice vlnggen -- --x-initial-edge -I$(CURDIR)/rtl $(CURDIR)/rtl/ldo_ctrl.v \
-	  > vlnggen.log 2>&1 && test -f ldo_ctrl.so; } || { cat vlnggen.log; echo "cosim: no ldo_ctrl.so"; exit 1; }
+	python3 benches/cosim/generate.py --params rtl/ldo_ctrl_params.vh $(COSIM)
+	cd $(COSIM) && { ngspice vlnggen -- --x-initial-edge -I$(CURDIR)/rtl ldo_ctrl_cosim.v $(CURDIR)/rtl/ldo_ctrl.v \
+	  > vlnggen.log 2>&1 && test -f ldo_ctrl_cosim.so; } || { cat vlnggen.log; echo "cosim: no ldo_ctrl_cosim.so"; exit 1; }
 
-cosim: $(COSIM)/ldo_ctrl.so
-	@OMP_NUM_THREADS=1 ngspice -b benches/cosim/ldo_ctrl_cosim.sp > $(COSIM)/ldo_ctrl_cosim.txt 2>&1 \
+cosim: $(COSIM)/ldo_ctrl_cosim.so
+	@OMP_NUM_THREADS=1 ngspice -b $(COSIM)/ldo_ctrl_cosim.sp > $(COSIM)/ldo_ctrl_cosim.txt 2>&1 \
 	  || { cat $(COSIM)/ldo_ctrl_cosim.txt; echo "cosim: ngspice failed"; exit 1; }
 	@if grep -q -i -E 'error|warning|cannot open|failed to load' $(COSIM)/ldo_ctrl_cosim.txt; then \
 	  cat $(COSIM)/ldo_ctrl_cosim.txt; echo "cosim: ngspice error"; exit 1; \
@@ -130,6 +144,27 @@ cosim: $(COSIM)/ldo_ctrl.so
 	@count=$$(grep -c -E '^cycle [0-9]+ units [0-9]+$$' $(COSIM)/ldo_ctrl_cosim.txt); \
 	[ "$$count" -gt 0 ] || { echo "cosim: no result"; exit 1; }; \
 	echo "cosim: $$count cycles in $(COSIM)/ldo_ctrl_cosim.txt"
+
+# ------------------------------------------------------------------------------
+# Power array sizing study, outside CI
+# ------------------------------------------------------------------------------
+# The search runs on the supply figures of the controller as last routed, and
+# exits 3 when the chosen N differs from it.  The controller is then routed at
+# the new N, its supply measured again, and the choice confirmed on the grid.
+sizing: ctrl
+	@[ -f tahlib/sizing/supply.json ] || $(PYTHON) -m tahlib.sizing.supply
+	$(PYTHON) -m tahlib.sizing || [ $$? -eq 3 ]
+	$(MAKE) ctrl
+	$(PYTHON) -m tahlib.sizing.supply
+	$(PYTHON) -m tahlib.sizing --confirm
+	$(PYTHON) -m tahlib.sizing.compare
+	$(PYTHON) -m tahlib.sizing.compare --costs
+	$(PYTHON) -m tahlib.sizing.report
+
+# Transistor-level loop run of the chosen design with the controller in d_cosim
+loop-cosim: $(VENV)/ready
+	$(PYTHON) -m tahlib.sizing.cosim --choice tahlib/sizing/choice.json --process tt --temp 27 --vin 1.8 \
+	  --passives nom --offset 0 --phase 0.25 --schedule reg --fclk 10 --cycles 96 --out build/sizing/cosim/report
 
 clean:
 	rm -rf build

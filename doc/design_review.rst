@@ -30,7 +30,7 @@ The architecture was reviewed once before any cell was drawn, and findings R1 to
    * - R4
      - serious
      - ``settle_cycles`` uses the 8-cycle running mean of VREG. The sizing study chooses N, D and C with a cycle-level loop model at every corner.
-     - ldo ``spec:startup``, and the loop model against one d_cosim run. Not built yet (release 2, sizing study and regulator benches).
+     - The sizing study's loop model computes ``settle_cycles`` from the 8-cycle running mean and chose N, D and C on a grid at every corner (power array sizing datasheet, sections 3 to 5), and its d_cosim run at the error row's worst point settled in 19 cycles as the model did (section 10). ldo ``spec:startup`` is not built yet (release 2, regulator benches).
    * - R5
      - serious
      - The ``decide`` bench finds the trip point of the extracted comparator first and applies the overdrive about it. The sign check is made at +/-20 mV about zero.
@@ -80,7 +80,7 @@ A second reading of the architecture and the specification, made without simulat
    * - R13
      - serious
      - With no load nothing discharges VREG, so the regulator gets a bleed from VREG to VSS of at least ten times the array's off-state leakage at ff, 100 C and 1.98 V, counted within iq, and ``idle`` also prints ``error_mv`` under an own row.
-     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. With the switch at L = 0.20 um, VREG rises at 100 C by 100 mV in 1.6 ms and reaches 1.63 V after 5 ms. At -40 C it moves 1.2 mV in 1 ms. At L = 0.18 um the same run gave 100 mV in 0.31 ms. The bleed and the ldo ``spec:idle_error`` row are not built yet (release 2, regulator layout and benches), and the ``cell:ldo`` row of the pending list holds them.
+     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. With the switch at L = 0.20 um, VREG rises at 100 C by 100 mV in 1.6 ms and reaches 1.63 V after 5 ms. At -40 C it moves 1.2 mV in 1 ms. At L = 0.18 um the same run gave 100 mV in 0.31 ms. The sizing study chose a bleed of res_xhigh_po_0p35 at L 25 um (6.5 uA at 1.2 V and tt), counted within iq in its loop model, whose idle error stays inside its row at every grid point, with 42.9 mV of margin at the worst (power array sizing datasheet, section 5). The bleed's layout and the ldo ``spec:idle_error`` row are not built yet (release 2, power array and regulator benches), and the ``cell:ldo`` row of the pending list holds them.
    * - R14
      - minor
      - The unit switch is drawn at L = 0.20 um, and the fast, hot, high-supply case is kept as an own corner and row of the primitives configuration.
@@ -88,7 +88,7 @@ A second reading of the architecture and the specification, made without simulat
    * - R15
      - serious
      - The own idle row holds the no-load error between -40 and +150 mV with a stretch row at +/-40 mV, and the sizing study's loop model runs no load at ff, -40 C and 1.98 V.
-     - ldo ``spec:idle_error``, ``spec:iq`` and the sizing study. Not built yet (release 2).
+     - The sizing study runs ``idle`` at every corner and crossing of its grid, ff at -40 C and 1.98 V among them, and its accepted design holds the idle error within -40 to +150 mV and iq within 52 uA at every point (power array sizing datasheet, sections 4 to 6). ldo ``spec:idle_error`` and ``spec:iq`` are not built yet (release 2, regulator benches).
    * - R16
      - serious
      - The offset search spans +/-0.3 V in at least 15 steps, and the pair's sides have their own widths so that the half-width patch changes one side.
@@ -101,7 +101,7 @@ A second reading of the architecture and the specification, made without simulat
 3 Findings of the release 2 review
 ==================================
 
-The review of the release 1 cells gave R18, checked by hand on the kit's Magic capacitance table, and a reading of the sizing, bench and budget sections with the release 1 figures gave R19 to R22. The table below gives those that release 1's cells already answer. R19 to R21 concern the sizing study and the regulator benches and are added with them.
+The review of the release 1 cells gave R18, checked by hand on the kit's Magic capacitance table, and a reading of the sizing, bench and budget sections with the release 1 figures gave R19 to R22. A review of the regulator's corners before the sizing study gave R23 and R31, from kit ngspice runs of one pfet_01v8. The table below gives each with its fix and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,27 @@ The review of the release 1 cells gave R18, checked by hand on the kit's Magic c
      - serious
      - The met2 shield of ``mim_tile`` gave 5.24% at ff_cold in sign-off and 5.98% in Magic's high-cap extraction against the 5% limit, because met3 over met2 is 131 aF/um2 at high cap, 5.9% of the MiM at any unit size. The shield is on met1 (45.2 aF/um2 at high cap), with no met2 between it and the plates.
      - primitives ``spec:mim_bottom_parasitic`` and ``spec:mim_bottom_parasitic_4x4``: ``signoff run signoff/primitives.toml`` gives 1.67% to 2.11% on the 2 x 2 tile and 1.64% to 2.07% on the 4 x 4 tile at every corner, and ``make crossings`` at most 2.11% and 2.07% (at slow_passives). Magic's hrhc extraction gives 2.10% (primitives datasheet, section 5.3).
+   * - R19
+     - serious
+     - The sizing study computes ``settle_cycles`` and ``error_mv`` as the benches do over a grid of offsets across the measured band, bleed and C extremes and reset phase, at every corner and crossing, and accepts only where the worst point settles within 48 cycles and errs by at most 30 mV. The unit width and length are its levers.
+     - The sizing study (power array sizing datasheet, sections 4 to 7): 168 candidates on 410 grid points at 10 MHz, two accepted. Every 0.57/0.15 um candidate (N = 40) fails, and the chosen 0.42/0.18 um unit at N = 57 meets every row, with a denser probe of 1804 points and no failure. Its d_cosim run at the error row's worst point gave -22.5 mV against the model's -22.6 mV. ldo ``spec:startup``, ``spec:error`` and ``spec:error_mismatch`` are not built yet (release 2, regulator benches).
+   * - R20
+     - serious
+     - The regulator benches set the maximum step to a hundredth of the clock period with the clock edges as breakpoints, and each issue measures the cost a cycle at all three clocks.
+     - The sizing study's d_cosim runs use that step, and their cost a cycle at 10 MHz, 1 MHz and 100 kHz is in the power array sizing datasheet, section 11. The regulator benches are not built yet (release 2).
+   * - R21
+     - minor
+     - The loop model also runs at 1 MHz and 100 kHz, D s is at most one unit, the own idle row is held at 10 MHz, and the datasheet states that regulation is specified at 10 MHz.
+     - The sizing study (power array sizing datasheet, section 8): the chosen design and its half-size direct switch rival at 1 MHz and 100 kHz on the whole grid. ``make characterise`` is not built yet (release 2, regulator characterisation).
    * - R22
      - minor
      - The shield check took the whole merged met3 touching a capm as the bottom plate, so a met3 strap leaving a tile would need shield along its length. The plate is now the capm grown by the met3 enclosure.
      - ``tests/test_ring_check.py``: a met3 strap leaving the plate passes, a shield on met2 alone fails, met2 between the plate and the shield fails, and margins of 1.0 um and 0.995 um pass and fail. ``make check-rings`` passes on every built cell.
+   * - R23
+     - serious
+     - The regulator's locked limits add the corner ss_cold (ss, 1.62 V, -40 C, res and cap high), at which every regulator row runs. The sizing study sweeps the slow, cold crossing.
+     - The sizing study's DC sweeps run at ss_cold, which is the worst corner of every unit size, and its fresh run gives 1.313 mA there at N = 57 (power array sizing datasheet, section 2). ldo ``spec:imax`` at ss_cold is not built yet (release 2, regulator benches).
+   * - R31
+     - minor
+     - The unit's length is a lever beside its width, and the study weighs N against the controller's size and the cost a cycle.
+     - The sizing study weighed three lengths (0.15, 0.18 and 0.20 um) at W 0.42 and 0.57 um. The 0.57/0.15 um unit reaches 1.3 mA at N = 40 but fails the loop grid, so N is 57; the controller grows to 119.68 x 60 um and its d_cosim cost a cycle is in the power array sizing datasheet, section 11. ``array_imax`` and ``array_leakage`` are not built yet (release 2, power array).

@@ -39,6 +39,7 @@ The datasheets give each cell's design, parameters, pins, figures at every corne
 - `Primitives datasheet <primitives.rst>`_: unit_switch, switch_array, cc_pair, mirror, mim_tile, ptap_ring and nwell_ring, at both sizes, with the ring and shield check and the crossings.
 - `Comparator datasheet <comparator.rst>`_: the StrongARM comparator, its sizing, Monte Carlo over 500 samples, crossings and planted fault.
 - `Controller datasheet <ldo_ctrl.rst>`_: the thermometer controller of release 2 (``ldo_ctrl``, placed and routed on sky130_fd_sc_hd, SIGNOFF PASS in ``signoff run signoff/ldo_ctrl.toml``).
+- `Power array sizing datasheet <sizing.rst>`_: the study of release 2 that chose the regulator's unit switch, N, the direct switch, the bleed and C, with its DC model, loop model, grid, transistor-level comparison and costs.
 - `Design review table <design_review.rst>`_: the findings of the design reviews and what covers each.
 
 The figure tables of both datasheets are written by ``doc/tables.py`` from signoff's ``values.csv`` and ``report.json`` (``make tables``, and ``make crossings`` for the crossings), and each names the command and commit that made it.

@@ -9,6 +9,10 @@ module ldo_ctrl_tb;
     localparam N = `LDO_CTRL_N;
     localparam D = `LDO_CTRL_D;
 
+    // pattern run, long enough to fill and empty the word
+    localparam FILL = N + 8;
+    localparam PATTERN_CYCLES = 2 * FILL + 40;
+
     reg          clk = 1'b0;
     reg          rst_n = 1'b1;
     reg          cmp = 1'b0;
@@ -98,13 +102,13 @@ module ldo_ctrl_tb;
         end
     end
 
-    // fixed pattern for the co-simulation: 40 cycles low, 40 high, then
+    // fixed pattern for the co-simulation: FILL cycles low, FILL high, then
     // alternating pairs
     function pattern_bit(input integer cycle);
         begin
-            if (cycle < 40)
+            if (cycle < FILL)
                 pattern_bit = 1'b0;
-            else if (cycle < 80)
+            else if (cycle < 2 * FILL)
                 pattern_bit = 1'b1;
             else
                 pattern_bit = cycle[1];
@@ -166,7 +170,7 @@ module ldo_ctrl_tb;
             #(period_ns * 0.1) rst_n = 1'b1;
             wait_cycles(30);
         end else if (test == "pattern") begin
-            wait_cycles(120);
+            wait_cycles(PATTERN_CYCLES);
         end else begin
             $display("BENCH FAIL: unknown test %0s", test);
             $finish;

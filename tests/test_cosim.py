@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_cosim.py : ldo_ctrl co-simulation against the Icarus pattern run
 # ==============================================================================
+import importlib.util
 import pathlib
 import re
 import subprocess
@@ -9,8 +10,16 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "cosim"
-SIZE = 32
-CYCLES = 119
+
+spec = importlib.util.spec_from_file_location("cosim_generate", ROOT / "benches" / "cosim" / "generate.py")
+generate = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(generate)
+
+# The pattern holds cmp low for FILL cycles and high for FILL, then 40 cycles of
+# pairs, and the testbench prints one line at every falling edge but the last.
+SIZE, DIRECT = generate.read_params()
+FILL = SIZE + 8
+CYCLES = 2 * FILL + 39
 
 
 # ------------------------------------------------------------------------------
@@ -56,22 +65,25 @@ def mismatches(reference, cosim, name="icarus", shown=5):
     return found + differing[:shown]
 
 
-def pattern_units(cycles=CYCLES):
+def pattern_cmp(cycle, fill=FILL):
+    if cycle < fill:
+        return 0
+    if cycle < 2 * fill:
+        return 1
+    return (cycle >> 1) & 1
+
+
+def pattern_units(cycles=CYCLES, size=SIZE):
     """Units on before each falling edge for the testbench's cmp pattern."""
     units = 0
     sequence = []
     for cycle in range(1, cycles + 1):
         sequence.append(units)
-        if cycle < 40:
-            cmp = 0
-        elif cycle < 80:
-            cmp = 1
-        else:
-            cmp = (cycle >> 1) & 1
+        cmp = pattern_cmp(cycle, size + 8)
 
         # the synchroniser holds the word in reset through the second edge
         if cycle >= 3:
-            units = max(units - 1, 0) if cmp else min(units + 1, SIZE)
+            units = max(units - 1, 0) if cmp else min(units + 1, size)
     return sequence
 
 
@@ -126,15 +138,25 @@ def icarus_run(runs):
 def test_library_ports_in_deck_order(runs):
     code, output = runs["cosim"]
     assert code == 0, output
-    assert (COSIM / "ldo_ctrl.so").is_file()
+    assert (COSIM / "ldo_ctrl_cosim.so").is_file()
 
     ports = {}
     for side in ["inputs", "outputs"]:
-        header = (COSIM / "ldo_ctrl_obj_dir" / f"{side}.h").read_text()
+        header = (COSIM / "ldo_ctrl_cosim_obj_dir" / f"{side}.h").read_text()
         ports[side] = [(name, int(msb), int(lsb))
                        for name, msb, lsb in re.findall(r"VL_DATA\(\d*,(\w+),(\d+),(\d+)\)", header)]
     assert ports["inputs"] == [("clk", 0, 0), ("rst_n", 0, 0), ("cmp", 0, 0)]
-    assert ports["outputs"] == [("dir_n", 1, 0), ("ctrl", SIZE - 1, 0)]
+
+    # port bus_k holds bits 8k up of the bus, and none may reach bit 8 of its port
+    nodes = []
+    for name, msb, lsb in ports["outputs"]:
+        bus, part = name.rsplit("_", 1)
+        assert lsb == 0 and msb < 8
+        nodes += [f"{bus}{8 * int(part) + bit}" for bit in range(msb, lsb - 1, -1)]
+    assert nodes == [f"dir_n{bit}" for bit in reversed(range(DIRECT))] + [f"ctrl{bit}" for bit in reversed(range(SIZE))]
+    deck = (COSIM / "ldo_ctrl_cosim.sp").read_text()
+    instance = deck.split("ADUT [clk rst_n cmp]", 1)[1].split("ldo_ctrl\n", 1)[0]
+    assert re.findall(r"\w+\d+", instance) == nodes
 
 
 def test_cosim_matches_icarus(runs):
@@ -151,6 +173,11 @@ def test_cosim_matches_icarus(runs):
 def test_cosim_follows_pattern(runs):
     found = mismatches(pattern_units(), cosim_run(runs), "pattern")
     assert not found, "\n".join(found)
+
+
+def test_pattern_fills_and_empties_the_word():
+    units = pattern_units()
+    assert max(units) == SIZE and units[FILL - 1] == SIZE and units[2 * FILL - 1] == 0
 
 
 # ------------------------------------------------------------------------------
@@ -184,17 +211,122 @@ def test_truncated_sequence_fails():
         icarus_units(icarus_text(sequence).replace("BENCH PASS\n", "")[:-2])
 
 
+def test_units_up_to_the_word_width_parse():
+    assert icarus_units(f"units {SIZE}\n") == [SIZE]
+    assert cosim_units(f"cycle 1 units {SIZE}\n") == [SIZE]
+
+
 @pytest.mark.parametrize("text", ["", "BENCH PASS\n", "units\n", "units 3x\n", "units -1\n", "units 1.0\n",
-                                  "units 33\n", "units 4 units 5\n", "\x00\x7funits 2\x00\n", "UNITS 2\n"])
+                                  f"units {SIZE + 1}\n", "units 4 units 5\n", "\x00\x7funits 2\x00\n", "UNITS 2\n"])
 def test_garbled_testbench_output_fails(text):
     with pytest.raises(ValueError):
         icarus_units(text)
 
 
 @pytest.mark.parametrize("text", ["", "ngspice-45 done\n", "cycle 1 units\n", "cycle 1 units x\n",
-                                  "cycle 1 units 33\n", "cycle 2 units 0\n", "cycle 1 units 0\ncycle 1 units 0\n",
-                                  "cycle 1 units 0 cycle 2 units 0\n", "cycle 1 units 1e0\n", "\x00cycle 1\n",
-                                  "Cycle 1 units 0\n"])
+                                  f"cycle 1 units {SIZE + 1}\n", "cycle 2 units 0\n",
+                                  "cycle 1 units 0\ncycle 1 units 0\n", "cycle 1 units 0 cycle 2 units 0\n",
+                                  "cycle 1 units 1e0\n", "\x00cycle 1\n", "Cycle 1 units 0\n"])
 def test_garbled_deck_output_fails(text):
     with pytest.raises(ValueError):
         cosim_units(text)
+
+
+# ------------------------------------------------------------------------------
+# Params file
+# ------------------------------------------------------------------------------
+BANNER = "// ldo_ctrl_params.vh : array size of the regulator controller\n\n"
+
+
+def params_file(folder, size="44", direct="1", extra=""):
+    path = folder / "ldo_ctrl_params.vh"
+    path.write_text(BANNER + f"`define LDO_CTRL_N {size}\n`define LDO_CTRL_D {direct}\n" + extra)
+    return path
+
+
+@pytest.mark.parametrize("size, direct", [("44", "1"), ("2", "1"), ("56", "2")])
+def test_params_read(tmp_path, size, direct):
+    assert generate.read_params(params_file(tmp_path, size, direct)) == (int(size), int(direct))
+
+
+@pytest.mark.parametrize("size, direct, extra", [
+    ("1", "1", ""), ("44", "0", ""), ("44", "1x", ""), ("0x2c", "1", ""), ("044", "1", ""), ("-44", "1", ""),
+    ("44 // units", "1", ""), ("", "1", ""), ("44", "1", "`define LDO_CTRL_N 44\n"),
+    ("44", "1", "`define LDO_CTRL_D 2\n")])
+def test_garbled_params_fail(tmp_path, size, direct, extra):
+    with pytest.raises(generate.ParamsError):
+        generate.read_params(params_file(tmp_path, size, direct, extra))
+
+
+def test_missing_params_fail(tmp_path):
+    for text in [BANNER, BANNER + "`define LDO_CTRL_N 44\n", BANNER + "`define LDO_CTRL_D 1\n"]:
+        (tmp_path / "partial.vh").write_text(text)
+        with pytest.raises(generate.ParamsError):
+            generate.read_params(tmp_path / "partial.vh")
+    with pytest.raises(generate.ParamsError):
+        generate.read_params(tmp_path / "absent.vh")
+    (tmp_path / "binary.vh").write_bytes(b"\xff\xfe`define LDO_CTRL_N 44\n")
+    with pytest.raises(generate.ParamsError):
+        generate.read_params(tmp_path / "binary.vh")
+
+
+# ------------------------------------------------------------------------------
+# Generated deck
+# ------------------------------------------------------------------------------
+def deck_cmp(text):
+    """cmp of every cycle from the deck's PWL points, 0 before the first edge."""
+    edges = re.findall(r"\{cmp_time\((\d+)\) - edge / 2\} (0|\{vdd\}) \{cmp_time\(\1\) \+ edge / 2\} (0|\{vdd\})",
+                       text)
+    changes = {int(cycle): (new == "{vdd}") for cycle, old, new in edges if old != new}
+    level, levels = 0, []
+    for cycle in range(1, max(changes) + 1):
+        level = changes.get(cycle, level)
+        levels.append(int(level))
+    return levels, len(edges)
+
+
+@pytest.mark.parametrize("size, direct", [(44, 1), (45, 2), (32, 2), (70, 9)])
+def test_deck_follows_size_and_pattern(tmp_path, size, direct):
+    assert generate.main(["--params", str(params_file(tmp_path, size, direct)), str(tmp_path)]) == 0
+    text = (tmp_path / "ldo_ctrl_cosim.sp").read_text()
+    assert text.startswith("* ldo_ctrl_cosim.sp")
+    assert "Generated by benches/cosim/generate.py" in "".join(text.splitlines(keepends=True)[:4])
+
+    cycles = 2 * (size + 8) + 39
+    assert f".param cycles = {cycles}\n" in text
+    assert f"while bit < {size}\n" in text and f"let units = {size} - ones\n" in text
+
+    # every node once in the instance and once in each side of the bridge
+    nodes = re.findall(r"\b(v?)(ctrl|dir_n)(\d+)\b", text.split("AINPUTS", 1)[1].split(".model", 1)[0])
+    expected = {("", "ctrl", str(bit)) for bit in range(size)} | {("v", "ctrl", str(bit)) for bit in range(size)}
+    expected |= {("", "dir_n", str(bit)) for bit in range(direct)}
+    assert set(nodes) == expected
+    assert len(nodes) == 3 * size + direct
+
+    levels, edges = deck_cmp(text)
+    assert edges == sum(1 for cycle in range(1, len(levels) + 1)
+                        if pattern_cmp(cycle, size + 8) != pattern_cmp(cycle - 1, size + 8))
+    assert levels == [pattern_cmp(cycle, size + 8) for cycle in range(1, len(levels) + 1)]
+    assert len(levels) >= cycles - 2
+
+
+@pytest.mark.parametrize("size, direct", [(44, 1), (8, 9), (70, 2)])
+def test_wrapper_splits_the_buses_into_bytes(tmp_path, size, direct):
+    assert generate.main(["--params", str(params_file(tmp_path, size, direct)), str(tmp_path)]) == 0
+    text = (tmp_path / "ldo_ctrl_cosim.v").read_text()
+    declared = re.findall(r"output wire \[(\d+):0\] (\w+)_(\d+)", text)
+    assigned = re.findall(r"assign (\w+)_(\d+) += (\w+)\[(\d+):(\d+)\];", text)
+    assert [(bus, part) for _, bus, part in declared] == [(bus, part) for bus, part, *_ in assigned]
+    assert [bus for _, bus, _ in declared] == ["dir_n"] * -(-direct // 8) + ["ctrl"] * -(-size // 8)
+
+    bits = []
+    for (msb, bus, part), (_, _, source, high, low) in zip(declared, assigned):
+        assert source == bus and int(low) == 8 * int(part) and int(high) - int(low) == int(msb) < 8
+        bits += [f"{bus}{bit}" for bit in range(int(high), int(low) - 1, -1)]
+    assert bits == [f"dir_n{bit}" for bit in reversed(range(direct))] + [f"ctrl{bit}" for bit in reversed(range(size))]
+
+
+def test_nothing_written_from_garbled_params(tmp_path, capsys):
+    assert generate.main(["--params", str(params_file(tmp_path, "44", "0")), str(tmp_path)]) == 1
+    assert not list(tmp_path.glob("ldo_ctrl_cosim.*"))
+    assert "LDO_CTRL_D" in capsys.readouterr().err

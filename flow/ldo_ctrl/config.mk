@@ -18,10 +18,33 @@ export SDC_FILE             = $(LDO_CTRL_FLOW)/constraint.sdc
 export LDO_CTRL_SDC         = $(LDO_CTRL_FLOW)/constraint.sdc
 
 # ------------------------------------------------------------------------------
+# Array size
+# ------------------------------------------------------------------------------
+LDO_CTRL_PARAMS := $(LDO_CTRL_ROOT)/rtl/ldo_ctrl_params.vh
+LDO_CTRL_SIZE   := $(shell awk -f $(LDO_CTRL_FLOW)/params.awk $(LDO_CTRL_PARAMS) 2>&1)
+
+ifneq ($(firstword $(LDO_CTRL_SIZE)) $(words $(LDO_CTRL_SIZE)),size 3)
+  $(error $(LDO_CTRL_PARAMS): $(LDO_CTRL_SIZE))
+endif
+export LDO_CTRL_N := $(word 2,$(LDO_CTRL_SIZE))
+export LDO_CTRL_D := $(word 3,$(LDO_CTRL_SIZE))
+
+# ------------------------------------------------------------------------------
 # Floorplan and pins
 # ------------------------------------------------------------------------------
-export DIE_AREA       = 0 0 70 60
-export CORE_AREA      = 4.6 5.44 65.32 54.4
+# The core is 18 rows high and 132 sites wide at 34 ctrl and dir_n pins.  Each
+# further pin adds four and a half sites, rounded up, because a bit's register,
+# mux, clock inverter, repair buffer and share of the clock tree take about
+# 68 um2, and this holds the utilisation near 66%.  The die is never narrower
+# than the pin row with 19.55 um to either edge.
+LDO_CTRL_PINS  := $(shell echo $$(($(LDO_CTRL_N) + $(LDO_CTRL_D))))
+LDO_CTRL_SITES := $(shell pins=$(LDO_CTRL_PINS); area=$$((132 + (9 * (pins - 34) + 1) / 2)); \
+                    row=$$((2 * pins + 64)); echo $$((area > row ? area : row)))
+LDO_CTRL_RIGHT := $(shell awk 'BEGIN { printf "%g", 4.6 + 0.46 * $(LDO_CTRL_SITES) }')
+LDO_CTRL_WIDTH := $(shell awk 'BEGIN { printf "%g", 4.6 + 0.46 * $(LDO_CTRL_SITES) + 4.68 }')
+
+export DIE_AREA       = 0 0 $(LDO_CTRL_WIDTH) 60
+export CORE_AREA      = 4.6 5.44 $(LDO_CTRL_RIGHT) 54.4
 export IO_CONSTRAINTS = $(LDO_CTRL_FLOW)/pins.tcl
 
 # ------------------------------------------------------------------------------
