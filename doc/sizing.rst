@@ -231,3 +231,8 @@ The project's cost budget allows 3.5 s a regulator cycle at every clock, with pa
      - 17 s on 8 workers
    * - d_cosim comparison (``python -m tahlib.sizing.compare``)
      - 96 cycles at 10 MHz in 96 s (0.98 s a cycle) on the idle machine
+
+11.3 CI
+-------
+
+None of the study's runs is part of CI; its tests are (``tests/test_sizing_*.py``, ``tests/test_supply.py`` and ``tests/test_flow_netlist.py``, with one short supply run at tt). On a clean clone of commit 1fce6fe with an empty HOME, ``.ci/run`` passed with a wall time of 524 s, against 281 s before the study: the controller's flow and sign-off at N = 57, and the tests (638 in 230 s), which now run after the build because some of them read the routed controller.
