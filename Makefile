@@ -128,10 +128,10 @@ COSIM := build/cosim
 #
 # Icarus takes the synchroniser's first step from X to 0 as a falling edge and
 # clears ctrl at once.  --x-initial-edge gives the two-state model the same edge.
-$(COSIM)/ldo_ctrl_cosim.so: rtl/ldo_ctrl.v rtl/ldo_ctrl_params.vh benches/cosim/generate.py
+$(COSIM)/ldo_ctrl_cosim.so: rtl/ldo_ctrl.v rtl/ldo_ctrl_params.vh benches/cosim/generate.py tahlib/flow/ctrl.py $(VENV)/ready
 	rm -rf $(COSIM)/ldo_ctrl_cosim_obj_dir $@
 	mkdir -p $(COSIM)
-	python3 benches/cosim/generate.py --params rtl/ldo_ctrl_params.vh $(COSIM)
+	$(PYTHON) benches/cosim/generate.py --params rtl/ldo_ctrl_params.vh $(COSIM)
 	cd $(COSIM) && { ngspice vlnggen -- --x-initial-edge -I$(CURDIR)/rtl ldo_ctrl_cosim.v $(CURDIR)/rtl/ldo_ctrl.v \
 	  > vlnggen.log 2>&1 && test -f ldo_ctrl_cosim.so; } || { cat vlnggen.log; echo "cosim: no ldo_ctrl_cosim.so"; exit 1; }
 

@@ -196,6 +196,8 @@ Figure              Allowed difference
 
 .. include:: tables/sizing_compare.rst
 
+The run was made again after the controller's d_cosim wrapper was changed from ports of at most 32 bits to the byte-wide ports that ``tahlib/flow/ctrl.py`` writes for both co-simulations, and gave the same figures and words (1.17 s a cycle).
+
 11 Run times and costs
 ======================
 

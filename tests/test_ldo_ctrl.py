@@ -1,7 +1,6 @@
 # ==============================================================================
 # test_ldo_ctrl.py : controller testbench in Icarus, floorplan and pins
 # ==============================================================================
-import importlib.util
 import json
 import pathlib
 import shutil
@@ -9,15 +8,14 @@ import subprocess
 
 import pytest
 
+from tahlib.flow.ctrl import read_params
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DESIGN = json.loads((ROOT / "designs" / "ldo_ctrl.json").read_text())
 RUNS = DESIGN["bench"]["plusargs"]
 FLOW = ROOT / "flow" / "ldo_ctrl"
 
-spec = importlib.util.spec_from_file_location("cosim_generate", ROOT / "benches" / "cosim" / "generate.py")
-generate = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(generate)
-SIZE, DIRECT = generate.read_params()
+SIZE, DIRECT = read_params()
 FILL = SIZE + 8
 
 

@@ -127,10 +127,10 @@ def test_patterns_without_a_window_fail():
 # Parameters, widths and file
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("text, words", [
-    ("`define LDO_CTRL_N 32\n", "LDO_CTRL_D 0 times"),
-    ("`define LDO_CTRL_N 32\n`define LDO_CTRL_N 16\n`define LDO_CTRL_D 2\n", "LDO_CTRL_N 2 times"),
-    ("`define LDO_CTRL_N 3x\n`define LDO_CTRL_D 2\n", "3x is not a positive whole number"),
-    ("`define LDO_CTRL_N 1\n`define LDO_CTRL_D 2\n", "leaves no half word"),
+    ("`define LDO_CTRL_N 32\n", "no LDO_CTRL_D"),
+    ("`define LDO_CTRL_N 32\n`define LDO_CTRL_N 16\n`define LDO_CTRL_D 2\n", "LDO_CTRL_N is defined twice"),
+    ("`define LDO_CTRL_N 3x\n`define LDO_CTRL_D 2\n", "garbled define"),
+    ("`define LDO_CTRL_N 1\n`define LDO_CTRL_D 2\n", "needs 2 or more"),
 ])
 def test_bad_parameters_fail(tmp_path, text, words):
     (tmp_path / "params.vh").write_text(text)
@@ -141,7 +141,7 @@ def test_bad_parameters_fail(tmp_path, text, words):
 def test_parameters_read(tmp_path):
     (tmp_path / "params.vh").write_text("// sizes\n`define LDO_CTRL_N 24\n`define LDO_CTRL_D 3\n")
     assert supply.read_params(tmp_path / "params.vh") == (24, 3)
-    with pytest.raises(supply.SupplyError, match="cannot read"):
+    with pytest.raises(supply.SupplyError, match="No such file"):
         supply.read_params(tmp_path / "none.vh")
 
 

@@ -6,16 +6,16 @@ import json
 import math
 import os
 import pathlib
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
 
+from tahlib.flow import ctrl
 from tahlib.flow import netlist as flow_netlist
 from tahlib.sizing.spice import Condition, SpiceError, header, parse, run_all
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-PARAMS = ROOT / "rtl" / "ldo_ctrl_params.vh"
+PARAMS = ctrl.PARAMS
 ROUTED = ROOT / "build" / "flow" / "results" / "sky130hd" / "ldo_ctrl" / "base" / "6_final.v"
 COMPARATOR = ROOT / "netlists" / "comparator.spice"
 OUTPUT = ROOT / "tahlib" / "sizing" / "supply.json"
@@ -59,20 +59,9 @@ def figure(block, clock_mhz):
 def read_params(path=PARAMS):
     """N and D of the controller, from its parameter header."""
     try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise SupplyError(f"cannot read {path}: {error.strerror}") from None
-    found = {}
-    for name in ("N", "D"):
-        values = re.findall(rf"^\s*`define\s+LDO_CTRL_{name}\s+(\S+)\s*$", text, re.M)
-        if len(values) != 1:
-            raise SupplyError(f"{path} defines LDO_CTRL_{name} {len(values)} times")
-        if not values[0].isdigit() or int(values[0]) < 1:
-            raise SupplyError(f"{path}: LDO_CTRL_{name} = {values[0]} is not a positive whole number")
-        found[name] = int(values[0])
-    if found["N"] < 2:
-        raise SupplyError(f"{path}: LDO_CTRL_N = {found['N']} leaves no half word")
-    return found["N"], found["D"]
+        return ctrl.read_params(path)
+    except ctrl.ParamsError as error:
+        raise SupplyError(str(error)) from None
 
 
 def controller_netlist(verilog, out, n, d, spef=None):
