@@ -237,4 +237,4 @@ The project's cost budget allows 3.5 s a regulator cycle at every clock, with pa
 11.3 CI
 -------
 
-None of the study's runs is part of CI; its tests are (``tests/test_sizing_*.py``, ``tests/test_supply.py`` and ``tests/test_flow_netlist.py``, with one short supply run at tt). On a clean clone of commit 1fce6fe with an empty HOME, ``.ci/run`` passed with a wall time of 524 s, against 281 s before the study: the controller's flow and sign-off at N = 57, and the tests (638 in 230 s), which now run after the build because some of them read the routed controller.
+None of the study's runs is part of CI; its tests are (``tests/test_sizing_*.py``, ``tests/test_supply.py`` and ``tests/test_flow_netlist.py``, with one short supply run at tt). On a clean clone of commit 40682c1 with an empty HOME, ``.ci/run`` passed with a wall time of 540 s (524 s at commit 1fce6fe), against 281 s before the study: the controller's flow and sign-off at N = 57, and the tests (638 in 235 s), which now run after the build because some of them read the routed controller.
