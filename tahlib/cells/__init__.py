@@ -26,8 +26,13 @@ def module(name):
 
 
 def params(name):
-    """The full parameter table of a cell, its size's changes applied."""
-    return dict(module(name).PARAMS, **(SIZES[name][1] if name in SIZES else {}))
+    """The full parameter table of a cell, its size's changes applied.
+
+    A cell sized by the sizing study reads its table from the choice file
+    each time, so an edited choice moves both views."""
+    found = module(name)
+    base = found.default_params() if hasattr(found, "default_params") else found.PARAMS
+    return dict(base, **(SIZES[name][1] if name in SIZES else {}))
 
 
 def ports(name):
