@@ -30,6 +30,7 @@ gds: $(VENV)/ready
 netlists: $(VENV)/ready
 	$(PYTHON) netlists/generate.py
 	$(PYTHON) benches/primitives/sizes.py
+	$(PYTHON) benches/primitives/tile.py
 
 # ------------------------------------------------------------------------------
 # Controller, placed and routed by OpenROAD-flow-scripts

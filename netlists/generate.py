@@ -73,6 +73,17 @@ def mim_tile(p):
     return "MiM units over a met1 shield tied to VSS", lines
 
 
+def decap_tile(p):
+    from tahlib.cells.decap_tile import moscap
+
+    lines = [".subckt decap_tile TOP BOT GATE VSS"]
+    for index in range(p["rows"] * p["columns"]):
+        lines.append(f"XC{index + 1} TOP BOT {DEVICES['mim']} W={p['mim_w']:g} L={p['mim_l']:g}")
+    width, fingers_a_row, rows = moscap(p)
+    lines += fingers("MC", fingers_a_row * rows, "VSS", "GATE", "VSS", "VSS", "nfet", f"{width:g}", f"{p['mos_l']:g}")
+    return "nfet_01v8 moscaps under a met1 shield under MiM units", lines
+
+
 def inverter(name, out, inp, p, n_w, p_w):
     lines = fingers(f"P{name}", 1, out, inp, "VIN", "VIN", "pfet", p_w, p["logic_l"])
     return lines + fingers(f"N{name}", 1, out, inp, "VSS", "VSS", "nfet", n_w, p["logic_l"])
@@ -127,6 +138,7 @@ WRITERS = {
     "mirror":       mirror,
     "mim_tile":     mim_tile,
     "comparator":   comparator,
+    "decap_tile":   decap_tile,
 }
 
 
@@ -137,7 +149,10 @@ def text(name):
     lines = [f".subckt {name} " + line[len(top):] if line.startswith(top) else line for line in lines]
     if name != base:
         title += f", second size ({', '.join(f'{key} {value}' for key, value in SIZES[name][1].items())})"
-    return HEADER.format(name=name, module=base, title=title) + "\n".join(lines + [".ends", ""])
+    header = HEADER.format(name=name, module=base, title=title)
+    if hasattr(module(name), "default_params"):
+        header = header.replace(f"tahlib/cells/{base}.py;", f"tahlib/cells/{base}.py\n* and tahlib/sizing/choice.json;")
+    return header + "\n".join(lines + [".ends", ""])
 
 
 def main(folder):
