@@ -1,11 +1,13 @@
 # ==============================================================================
 # switch_array.py : rows of unit switches with dummy edge columns
 # ==============================================================================
+from dataclasses import dataclass
+
 from tahlib.cells import unit_switch
 from tahlib.cells.rowed import RAIL, RAIL_LIFT, gate_riser, outline, rail_height, tie_to_ring
 from tahlib.devices import mos, ring_around
 from tahlib.devices.mos import ROW_GAP as DEVICE_GAP, cover_implant, mos_row
-from tahlib.devices.ring import CLEARANCE, TAP_WIDTH
+from tahlib.devices.ring import CLEARANCE, TAP_WIDTH, Ring
 from tahlib.draw import Canvas, Rect, via
 from tahlib.tech import TechError, rule, snap
 
@@ -33,38 +35,71 @@ def ports(p=None):
 PORTS = ports()
 
 
-def _switch(canvas, unit, x, y, tie=False):
-    return mos(canvas, "pfet", unit["switch_w"], unit["switch_l"], unit["switch_nf"], x, y, tie_drains=tie)
+@dataclass
+class Array:
+    pins: dict
+    well_ring: Ring
+    cap_ring: Ring
+    spine: Rect
+
+
+def _switch(canvas, size, x, y, tie=False):
+    w, l, nf = size
+    return mos(canvas, "pfet", w, l, nf, x, y, tie_drains=tie)
 
 
 def draw(canvas, params=None, x=0.0, y=0.0):
-    """Draw the array with the first gate wire's pin at the bottom left; returns the pin areas."""
+    """Draw the array with the first gate wire's pin at the bottom left.
+
+    The switches take their gate names from params["gates"] in pin order, and
+    those named in params["capless"] get no moscap and the size
+    params["capless_switch"].  Slots past the last gate are drawn as dummies.
+    """
     p = dict(PARAMS, **(params or {}))
-    unit = unit_switch.PARAMS
+    unit = {key: p.get(key, value) for key, value in unit_switch.PARAMS.items()}
     rows, columns, pitch = p["rows"], p["columns"], p["gate_pitch"]
-    scratch = _switch(Canvas("scratch"), unit, 0.0, 0.0)
-    if rows * pitch - scratch.diff.width < DEVICE_GAP:
+    gates = list(p.get("gates") or (f"CTRL{index}" for index in range(rows * columns)))
+    capless = set(p.get("capless", ()))
+    if not rows * (columns - 1) < len(gates) <= rows * columns:
+        raise TechError(f"{len(gates)} gates leave a column of {rows} x {columns} units empty or do not fit")
+    if capless - set(gates) or len(capless) >= len(gates):
+        raise TechError("the switches without moscap must be some, not all, of the gates")
+    unit_size = (unit["switch_w"], unit["switch_l"], unit["switch_nf"])
+    bare_size = tuple(p.get("capless_switch", unit_size))
+    scratch = {size: _switch(Canvas("scratch"), size, 0.0, 0.0) for size in {unit_size, bare_size}}
+    if rows * pitch - max(device.diff.width for device in scratch.values()) < DEVICE_GAP:
         raise TechError(f"gate pitch {pitch} um leaves under {DEVICE_GAP} um between switches of a row")
 
     # switch rows, staggered by one gate pitch so that each wire passes between switches
-    lift = snap(-scratch.bbox.y0 + LIFT)
-    row_pitch = snap(scratch.bbox.height + ROW_GAP)
-    switches, dummies, vreg_bars, vin_bars = [], [], [], []
+    lift = snap(max(-device.bbox.y0 for device in scratch.values()) + LIFT)
+    row_pitch = snap(max(device.bbox.height for device in scratch.values()) + ROW_GAP)
+    switches, dummies, vreg_bars, vin_bars, everything = [], [], [], [], []
     for row in range(rows):
         base = snap(y + lift + row * row_pitch)
-        placed = []
+        placed, active = [], []
         for column in range(-1, columns + 1):
+            index = column * rows + row
+            used = 0 <= column < columns and index < len(gates)
+            size = bare_size if used and gates[index] in capless else unit_size
             centre = x + (column * rows + row + 0.5) * pitch
-            device = _switch(canvas, unit, snap(centre - scratch.diff.width / 2), base,
-                             tie=column in (-1, columns))
+            device = _switch(canvas, size, snap(centre - scratch[size].diff.width / 2), base, tie=not used)
             placed.append(device)
+            if used:
+                active.append((column, device))
         cover_implant(canvas, placed)
-        dummies.append((placed[0], placed[-1]))
-        switches += [(row, column, device) for column, device in enumerate(placed[1:-1])]
+        everything += placed
+        dummies.append((placed[0], placed[1 + len(active)]))
+        switches += [(row, column, device) for column, device in active]
         vin_bars.append(placed[0].source_bus.union(placed[-1].source_bus))
-        drains = [device.drain_bus for device in placed[1:-1]]
-        vreg_bars.append(Rect(drains[0].x0, snap(drains[0].cy - RAIL / 2), drains[-1].x1, snap(drains[0].cy + RAIL / 2)))
-    block = outline([device for _, _, device in switches] + [d for pair in dummies for d in pair])
+        drains = [device.drain_bus for _, device in active]
+        # The bar runs at the lowest drain bus, since the gate via of a narrower
+        # switch would otherwise sit under it.
+        level = min(drain.cy for drain in drains)
+        bar = Rect(drains[0].x0, snap(level - RAIL / 2), drains[-1].x1, snap(level + RAIL / 2))
+        for drain in drains:
+            canvas.rect("met2", Rect(drain.x0, min(drain.y0, bar.y0), drain.x1, max(drain.y1, bar.y1)))
+        vreg_bars.append(bar)
+    block = outline(everything)
     well_ring = ring_around(canvas, "ntap", block)
 
     # gates to the bottom edge on met3, in pin order left to right
@@ -76,25 +111,26 @@ def draw(canvas, params=None, x=0.0, y=0.0):
         via(canvas, "met2", "met3", centre, device.gate_bar.cy)
         wires[index] = canvas.box("met3", centre - WIRE / 2, y, centre + WIRE / 2, device.gate_bar.cy)
 
-    # moscap rows above, with their own pitch
+    # moscap rows above, with their own pitch, spare slots at the right end as dummies
     cap_size = (unit["cap_w"], unit["cap_l"], unit["cap_nf"], True)
     shape = mos_row(Canvas("scratch"), "nfet", [cap_size] * (columns + 2))
     cap_pitch = snap(outline(shape).height + RAIL_LIFT + RAIL + ROW_GAP)
     margin = CLEARANCE + TAP_WIDTH + rule("implant_enclosure")
     cap_base = snap(well_ring.bbox.y1 + RING_GAP + margin - shape[0].bbox.y0)
     cap_x = snap(block.cx - outline(shape).cx)
+    cap_count = len(gates) - len(capless)
     caps, cap_rows = [], []
-    for row in range(rows):
+    for row in range(-(-cap_count // columns)):
         placed = mos_row(canvas, "nfet", [cap_size] * (columns + 2),
                          cap_x, snap(cap_base + row * cap_pitch))
-        cap_rows.append(placed)
+        cap_rows.append((placed, min(columns, cap_count - row * columns)))
         caps += placed
     rails = []
-    for placed in cap_rows:
+    for placed, count in cap_rows:
         height = rail_height(placed)
-        for device in placed[1:-1]:
+        for device in placed[1:1 + count]:
             gate_riser(canvas, device, height)
-        rails.append(Rect(snap(placed[1].gate_bar.cx - RAIL / 2), snap(height - RAIL / 2), placed[-2].gate_bar.cx,
+        rails.append(Rect(snap(placed[1].gate_bar.cx - RAIL / 2), snap(height - RAIL / 2), placed[count].gate_bar.cx,
                           snap(height + RAIL / 2)))
     cap_ring = ring_around(canvas, "ptap", outline(caps, rails))
 
@@ -110,21 +146,21 @@ def draw(canvas, params=None, x=0.0, y=0.0):
     for left, right in dummies:
         tie_to_ring(canvas, left, well_ring, "left", source=False)
         tie_to_ring(canvas, right, well_ring, "right", source=False)
-    for placed in cap_rows:
+    for placed, count in cap_rows:
         bus = placed[0].source_bus
         canvas.box("met1", cap_ring.met1_outer.x0, bus.y0, cap_ring.met1_outer.x1, bus.y1)
         tie_to_ring(canvas, placed[0], cap_ring, "left", source=False)
-        tie_to_ring(canvas, placed[-1], cap_ring, "right", source=False)
+        tie_to_ring(canvas, placed[1 + count], cap_ring, "right", source=False)
 
-    pins = {f"CTRL{index}": Rect(wire.x0, wire.y0, wire.x1, snap(wire.y0 + PIN)) for index, wire in wires.items()}
+    pins = {gates[index]: Rect(wire.x0, wire.y0, wire.x1, snap(wire.y0 + PIN)) for index, wire in wires.items()}
     pins.update(VIN=well_ring.bottom_met1(), VREG=spine, VSS=cap_ring.bottom_met1())
-    return pins
+    return Array(pins=pins, well_ring=well_ring, cap_ring=cap_ring, spine=spine)
 
 
 def layout(params=None):
     p = dict(PARAMS, **(params or {}))
     canvas = Canvas("switch_array")
-    pins = draw(canvas, p)
+    pins = draw(canvas, p).pins
     for net in ports(p):
         metal = "met3" if net.startswith("CTRL") else "met2" if net == "VREG" else "met1"
         canvas.pin(metal, net, pins[net])
