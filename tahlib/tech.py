@@ -63,6 +63,8 @@ LAYERS = {
     "met4_pin":   (71, 16),
     "met4_lbl":   (71, 5),
     "capm":       (89, 44),
+    "urpm":       (79, 20),
+    "polyres":    (66, 13),
     "prbndry":    (235, 4),
 }
 
@@ -160,6 +162,16 @@ RULES = {
     "met3_capm_enclosure": 0.14,   # capm.3
     "capm_via3_enclosure": 0.14,   # capm.4
 
+    # precision poly resistor (res_xhigh_po)
+    "res_width":           0.35,   # p+ poly.1a, the 0p35 device
+    "res_slot_width":      0.19,   # licon.1b
+    "res_slot_length":     2.0,    # licon.1c
+    "res_diff_space":      0.48,   # poly.9, to poly, diff or tap
+    "urpm_width":          1.27,   # urpm.1a
+    "urpm_res_enclosure":  0.20,   # rpm.3
+    "psdm_res_enclosure":  0.11,   # rpm.4
+    "npc_res_enclosure":   0.095,  # rpm.5
+
     # guard rings, a rule of the ring check (tahlib.checks.rings)
     "ring_contact_pitch_max": 1.0,
 }
@@ -171,6 +183,7 @@ DEVICES = {
     "nfet": "sky130_fd_pr__nfet_01v8",
     "pfet": "sky130_fd_pr__pfet_01v8",
     "mim":  "sky130_fd_pr__cap_mim_m3_1",
+    "xres": "sky130_fd_pr__res_xhigh_po_0p35",
 }
 
 
