@@ -118,6 +118,20 @@ def comparator(p):
     return "StrongARM comparator, OUT high when INP is above INN", subckts + lines
 
 
+def power_array(p):
+    names = module("power_array").ports(p)
+    lines = [".subckt power_array " + " ".join(names)]
+    for index, gate in enumerate(names[:p["units"]]):
+        lines += fingers(f"MP{index}_", p["switch_nf"], "VREG", gate, "VIN", "VIN", "pfet", p["switch_w"], p["switch_l"])
+        lines += fingers(f"MC{index}_", p["cap_nf"], "VSS", "VREG", "VSS", "VSS", "nfet", p["cap_w"], p["cap_l"])
+    for index, gate in enumerate(names[p["units"]:-3]):
+        lines += fingers(f"MD{index}_", p["direct_nf"], "VREG", gate, "VIN", "VIN", "pfet", p["direct_w"], p["direct_l"])
+    chain = ["VREG"] + [f"BLEED{index}" for index in range(1, p["bleed_count"])] + ["VSS"]
+    for index in range(p["bleed_count"]):
+        lines.append(f"XR{index + 1} {chain[index]} {chain[index + 1]} VSS {p['bleed']} L={p['bleed_l']}")
+    return "unit switches with moscaps, direct switches and the bleed", lines
+
+
 WRITERS = {
     "unit_switch":  unit_switch,
     "switch_array": switch_array,
@@ -127,6 +141,7 @@ WRITERS = {
     "mirror":       mirror,
     "mim_tile":     mim_tile,
     "comparator":   comparator,
+    "power_array":  power_array,
 }
 
 
