@@ -2,10 +2,10 @@
 * ==============================================================================
 * Every CTRL and DIR_N gate is tied to one node.  The first operating point has
 * the gates at 0 V, VIN at 1.62 V at every corner and VREG forced to {vref} less
-* 40 mV, and imax_ma is the current drawn from VIN.  The second has the gates at
-* VIN = {vdd} and VREG forced to 1.2 V.  There bleed_ua is the current that the
-* VREG source delivers, which is the bleed less the switches' leakage into VREG,
-* so leak_pct (the VIN current over it) errs on the safe side.
+* 40 mV, and imax_ma is the current drawn from VIN.  The second has VIN, the
+* gates and VREG at 1.2 V, so that no switch leaks into VREG, and bleed_ua is
+* the current that the VREG source delivers.  The third has the gates at
+* VIN = {vdd} and VREG at 1.2 V, and leak_pct is the VIN current over the bleed.
 
 .param vsupply = 1.62
 .param vgate   = 0
@@ -24,15 +24,23 @@ op
 let imax_ma = -i(VIN) * 1e3
 print imax_ma
 
-* every switch off
-alterparam vsupply = $&vdd
-alterparam vgate = $&vdd
+* bleed alone
+alterparam vsupply = 1.2
+alterparam vgate = 1.2
 alterparam vforce = 1.2
 reset
 op
 let bleed_ua = -i(VREG) * 1e6
-let leak_pct = 100 * i(VIN) / i(VREG)
-print bleed_ua leak_pct
+print bleed_ua
+set bleed = $&bleed_ua
+
+* every switch off
+alterparam vsupply = $&vdd
+alterparam vgate = $&vdd
+reset
+op
+let leak_pct = -100e6 * i(VIN) / $bleed
+print leak_pct
 .endc
 
 .end
