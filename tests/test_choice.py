@@ -62,10 +62,14 @@ def test_bad_field_fails(tmp_path, edit, message):
         choice.read(write(tmp_path, data))
 
 
-def test_pitch_other_than_controllers_fails(tmp_path):
+@pytest.mark.parametrize("key, value, message", [
+    ("pitch", 0.93, "0.93 um differs from the controller's 0.92"),
+    ("n", 56, "N = 56, D = 1 differ from the controller's N = 57, D = 1"),
+])
+def test_choice_other_than_controllers_fails(tmp_path, key, value, message):
     data = good()
-    data["pitch"] = 0.93
-    with pytest.raises(choice.ChoiceError, match="differs from the controller's 0.92"):
+    data[key] = value
+    with pytest.raises(choice.ChoiceError, match=message):
         choice.checked(write(tmp_path, data))
 
 
@@ -88,13 +92,6 @@ def test_garbled_pin_script_fails(tmp_path, text, message):
     pins.write_text(text)
     with pytest.raises(choice.ChoiceError, match=message):
         choice.controller_pitch(pins)
-
-
-def test_size_other_than_controllers_fails(tmp_path):
-    data = good()
-    data["n"] = 56
-    with pytest.raises(choice.ChoiceError, match="N = 56, D = 1 differ from the controller's N = 57, D = 1"):
-        choice.checked(write(tmp_path, data))
 
 
 def test_garbled_controller_params_fail(tmp_path):

@@ -5,6 +5,7 @@ import math
 
 from tahlib.cells import choice
 from tahlib.devices import mim, ring_around
+from tahlib.devices.mos import bar_contacts
 from tahlib.draw import Canvas, Rect, bound, cut_array, fit
 from tahlib.tech import TechError, rule, snap
 
@@ -97,13 +98,7 @@ def _row(canvas, p, width, fingers, x, y):
         left = snap(x + outer + index * (length + inner))
         canvas.box("poly", left, y - rule("poly_endcap"), left + length, bar.y1)
     canvas.rect("poly", bar)
-    contact_y = snap(bar.y0 + rule("poly_licon_enclosure_end"))
-    contacts = fit(bar.x0 + rule("poly_licon_enclosure_end"), bar.x1 - rule("poly_licon_enclosure_end"),
-                   licon, rule("licon_space"))
-    for left in contacts:
-        canvas.box("licon", left, contact_y, left + licon, contact_y + licon)
-    canvas.box("npc", contacts[0] - rule("npc_licon_enclosure"), contact_y - rule("npc_licon_enclosure"),
-               contacts[-1] + licon + rule("npc_licon_enclosure"), contact_y + licon + rule("npc_licon_enclosure"))
+    contact_y, contacts = bar_contacts(canvas, bar)
     gate = Rect(snap(contacts[0] - rule("li_licon_enclosure_end")), contact_y,
                 snap(contacts[-1] + licon + rule("li_licon_enclosure_end")), snap(contact_y + GATE_LI))
     return gate, bound([diff, implant, bar, gate, Rect(x, y - rule("poly_endcap"), x, y)])

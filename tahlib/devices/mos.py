@@ -45,6 +45,19 @@ def check_size(kind, w, l, nf):
             raise TechError(f"{name} = {value} um is off the {tech.GRID} um grid")
 
 
+def bar_contacts(canvas, bar):
+    """A row of licons along a poly bar, with their npc; returns their height and left edges."""
+    licon = rule("licon_size")
+    y = snap(bar.y0 + rule("poly_licon_enclosure_end"))
+    xs = fit(bar.x0 + rule("poly_licon_enclosure_end"), bar.x1 - rule("poly_licon_enclosure_end"),
+             licon, rule("licon_space"))
+    for x in xs:
+        canvas.box("licon", x, y, x + licon, y + licon)
+    canvas.box("npc", xs[0] - rule("npc_licon_enclosure"), y - rule("npc_licon_enclosure"),
+               xs[-1] + licon + rule("npc_licon_enclosure"), y + licon + rule("npc_licon_enclosure"))
+    return y, xs
+
+
 def mos(canvas, kind, w, l, nf, x=0.0, y=0.0, tie_drains=False):
     """Draw a transistor with its diffusion's lower left corner at (x, y).
 
@@ -73,13 +86,7 @@ def mos(canvas, kind, w, l, nf, x=0.0, y=0.0, tie_drains=False):
     canvas.rect("poly", poly_bar)
 
     # gate contacts
-    lic_y = snap(poly_bar.y0 + rule("poly_licon_enclosure_end"))
-    lic_xs = fit(poly_bar.x0 + rule("poly_licon_enclosure_end"), poly_bar.x1 - rule("poly_licon_enclosure_end"),
-                 licon, rule("licon_space"))
-    for lx in lic_xs:
-        canvas.box("licon", lx, lic_y, lx + licon, lic_y + licon)
-    canvas.box("npc", lic_xs[0] - rule("npc_licon_enclosure"), lic_y - rule("npc_licon_enclosure"),
-               lic_xs[-1] + licon + rule("npc_licon_enclosure"), lic_y + licon + rule("npc_licon_enclosure"))
+    lic_y, lic_xs = bar_contacts(canvas, poly_bar)
     gate_li = canvas.box("li", lic_xs[0] - rule("li_licon_enclosure_end"), lic_y,
                          lic_xs[-1] + licon + rule("li_licon_enclosure_end"), lic_y + licon)
     mcons = fit(gate_li.x0, gate_li.x1, rule("mcon_size"), rule("mcon_space"))
