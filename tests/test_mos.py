@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_mos.py : drawn transistor sizes and rule limits
 # ==============================================================================
+import klayout.db as kdb
 import pytest
 
 from tahlib.devices import mos
@@ -75,3 +76,46 @@ def test_moscap_has_no_drain_bus():
     canvas = Canvas("cap")
     assert mos(canvas, "nfet", 1.0, 0.5, 2, tie_drains=True).drain_bus is None
     assert mos(canvas, "nfet", 1.0, 0.5, 2, x=5.0).drain_bus is not None
+
+
+# ------------------------------------------------------------------------------
+# Diffusion contacts
+# ------------------------------------------------------------------------------
+def diffusion_contacts(canvas):
+    return (canvas.region("licon") & canvas.region("diff")).merged().count()
+
+
+@pytest.mark.parametrize("nf", [1, 3])
+@pytest.mark.parametrize("contacts, each", [((1, 0), 1), ((2, 0), 2), ((1, 1), 3), ((2, 1), 6), ((2, 2), 10)])
+def test_contacts_in_each_region(contacts, each, nf):
+    canvas = Canvas("contacts")
+    mos(canvas, "pfet", 0.42, 0.18, nf, contacts=contacts)
+    canvas.merge()
+    assert diffusion_contacts(canvas) == (nf + 1) * each
+    found = list(gates(canvas).each())
+    assert len(found) == nf and all(gate.is_box() for gate in found)
+    assert {(um(gate.bbox().width()), um(gate.bbox().height())) for gate in found} == {(0.18, 0.42)}
+
+
+def test_wings_clear_the_gates():
+    canvas = Canvas("wings")
+    device = mos(canvas, "pfet", 0.42, 0.18, 2, contacts=(2, 1))
+    canvas.merge()
+    band = kdb.Region(kdb.Box(*(int(round(value / DBU)) for value in device.diff.tuple())))
+    wings = canvas.region("diff") - band
+    assert wings.count() == 2 * 3
+    assert canvas.region("poly").separation_check(wings, int(round(0.075 / DBU))).is_empty()
+
+
+def test_default_contacts_keep_the_drawing():
+    plain, explicit = Canvas("plain"), Canvas("explicit")
+    mos(plain, "pfet", 1.0, 0.15, 2)
+    mos(explicit, "pfet", 1.0, 0.15, 2, contacts=(1, 0))
+    for layer in ("diff", "licon", "li", "mcon", "met1", "via", "met2"):
+        assert (plain.region(layer) ^ explicit.region(layer)).is_empty()
+
+
+@pytest.mark.parametrize("contacts", [(0, 0), (1, -1), (1.5, 0)])
+def test_bad_contacts_fail(contacts):
+    with pytest.raises(TechError, match="contacts"):
+        mos(Canvas("bad"), "pfet", 0.42, 0.18, 1, contacts=contacts)

@@ -5,6 +5,7 @@ import json
 import pathlib
 import sys
 
+import klayout.db as kdb
 import pytest
 
 from tahlib.cells import choice, module, switch_array
@@ -183,6 +184,43 @@ def test_gate_pins_on_the_bottom_edge_at_the_pitch():
     bottom = canvas.cell.bbox().bottom
     pins = [shape.box for shape in canvas.cell.shapes(canvas.index("met3_pin")).each() if shape.is_box()]
     assert len(pins) == 58 and {pin.bottom for pin in pins} == {bottom}
+
+
+def supply_pins(canvas):
+    boxes = [shape.box for shape in canvas.cell.shapes(canvas.index("met4_pin")).each() if shape.is_box()]
+    labels = {shape.text.string: (shape.text.x, shape.text.y)
+              for shape in canvas.cell.shapes(canvas.index("met4_lbl")).each() if shape.is_text()}
+    return {name: next(box for box in boxes if box.contains(kdb.Point(*at))) for name, at in labels.items()}
+
+
+def test_supply_pins_are_met4_straps_across_the_array():
+    canvas = array.layout(array.default_params())
+    pins = supply_pins(canvas)
+    assert set(pins) == {"VIN", "VREG"}
+    width = canvas.cell.bbox().width()
+    assert {pins["VIN"].width(), pins["VREG"].width()} == {width}
+    assert pins["VREG"].bottom - pins["VIN"].top >= int(round(rule("met4_space") / DBU))
+
+
+def test_straps_land_between_the_gate_wires():
+    canvas = array.layout(array.default_params())
+    pins = supply_pins(canvas)
+    canvas.merge()
+    vias = canvas.region("via3")
+    on = {name: (vias & kdb.Region(box)).count() for name, box in pins.items()}
+    assert on["VIN"] == array.CUTS * 29
+    assert on["VREG"] >= array.CUTS * 28
+    assert canvas.region("met3").interacting(vias).interacting(canvas.region("met3_pin")).is_empty()
+
+
+def test_release_arrays_keep_one_contact_column():
+    for params in ({}, {"rows": 4, "columns": 8}):
+        canvas = switch_array.layout(params)
+        canvas.merge()
+        nmos, pmos = gates(canvas)
+        fingers = len(list(nmos.each())) + len(list(pmos.each()))
+        assert (canvas.region("licon") & canvas.region("diff")).count() == 9 * fingers // 2
+        assert canvas.region("met4").is_empty()
 
 
 def test_deck_instance_has_every_port():

@@ -4,12 +4,18 @@
 from tahlib.cells import choice, switch_array
 from tahlib.devices import xres
 from tahlib.devices.res import bar_length
-from tahlib.draw import Canvas, via
+from tahlib.draw import Canvas, Rect, via, via_stack
 from tahlib.flow import ctrl
 from tahlib.tech import DEVICES, TechError, rule, snap, snap_up
 
 ROWS = 2                  # switch rows, the fewest that the 0.92 um gate pitch allows
 BLEED_PITCH = 1.00        # bar to bar of a bleed of several bars in series
+CONTACTS = (2, 1)         # diffusion contact columns and wing rows of each switch region
+DEVICE_GAP = 0.27         # diffusion to diffusion in a row (difftap.3), the gate npc ends inside
+TIE = 0.17                # met1 VIN tie between rows, in the gap between gate bars
+LINK = 0.20               # met2 VREG link between rows
+CUTS = 2                  # cuts side by side in each strap via
+LANDING = max(rule("met3_via2_enclosure"), rule("met3_via3_enclosure"))   # met3 above and below the cuts
 
 
 def default_params(path=choice.CHOICE, pins=choice.PINS, controller=ctrl.PARAMS):
@@ -66,6 +72,8 @@ def draw(canvas, p, x=0.0, y=0.0):
         "gates":          gates,
         "capless":        gates[p["units"]:],
         "capless_switch": (p["direct_w"], p["direct_l"], p["direct_nf"]),
+        "contacts":       CONTACTS,
+        "device_gap":     DEVICE_GAP,
     }, x, y)
     ring, spine = array.cap_ring, array.spine
 
@@ -89,7 +97,72 @@ def draw(canvas, p, x=0.0, y=0.0):
     pad = via(canvas, "met1", "met2", end.cx, end.cy)["met2"]
     canvas.box("met2", min(pad.x0, spine.x0), pad.y0, max(pad.x1, spine.x1), pad.y1)
     canvas.box("met2", spine.x0, spine.y0, spine.x1, pad.y1)
-    return array.pins
+
+    pins = dict(array.pins)
+    pins["VIN"], pins["VREG"] = straps(canvas, array)
+    return pins
+
+
+# ------------------------------------------------------------------------------
+# VIN and VREG straps
+# ------------------------------------------------------------------------------
+def _cuts(canvas, cut, cx, cy):
+    """CUTS cuts in a row centred on (cx, cy); returns their outline."""
+    size, space = rule(cut + "_size"), rule(cut + "_space")
+    left = snap(cx - (CUTS * size + (CUTS - 1) * space) / 2)
+    boxes = [canvas.box(cut, left + index * (size + space), cy - size / 2, left + index * (size + space) + size,
+                        cy + size / 2) for index in range(CUTS)]
+    return Rect(boxes[0].x0, boxes[0].y0, boxes[-1].x1, boxes[-1].y1)
+
+
+def _landing(canvas, cx, cy):
+    """via2 and via3 over each other on a met3 landing; returns the cuts' outline and the met4 pad."""
+    cuts = _cuts(canvas, "via2", cx, cy).union(_cuts(canvas, "via3", cx, cy))
+    landing = cuts.grow(rule("met3_via3_enclosure_end"), LANDING)
+    short = max(0.0, rule("met3_area") / landing.height - landing.width)
+    canvas.rect("met3", landing.grow(snap_up(short / 2), 0))
+    return cuts, canvas.rect("met4", cuts.grow(rule("met4_via3_enclosure")))
+
+
+def straps(canvas, array):
+    """Tie the rows together and to a met4 strap for each net; returns the two straps."""
+    rows = array.rows
+
+    # rows tied through the gaps between switches
+    for lower, upper in zip(rows, rows[1:]):
+        for left, right in zip(lower.devices, lower.devices[1:]):
+            cx = snap((left.diff.x1 + right.diff.x0) / 2)
+            canvas.box("met1", cx - TIE / 2, lower.source_bar.y1, cx + TIE / 2, upper.source_bar.y0)
+            rails = (lower.drain_rail, upper.drain_rail)
+            if all(rail.x0 <= cx - LINK / 2 and cx + LINK / 2 <= rail.x1 for rail in rails):
+                canvas.box("met2", cx - LINK / 2, lower.drain_rail.y1, cx + LINK / 2, upper.drain_rail.y0)
+
+    # The top row takes the strap vias between its own gate wires, where the
+    # wires of the row below end at their gate bars.  The VIN via rises on
+    # met2 until its met3 landing clears the end of that wire.
+    top, below = rows[-1], rows[-2]
+    wire_end = max(device.gate_bar.cy for device in below.active) + snap_up(
+        rule("via2_size") / 2 + rule("met3_via2_enclosure"))
+    source, rail = top.source_bar, top.drain_rail
+    vin_y = max(source.cy, snap_up(wire_end + rule("met3_space") + rule("via3_size") / 2 + LANDING))
+    vin_pads, vreg_pads = [], []
+    for device in below.active:
+        cx = device.gate_bar.cx
+        lower = _cuts(canvas, "via", cx, source.cy).grow(rule("met2_via_enclosure"), rule("met2_via_enclosure_end"))
+        cuts, pad = _landing(canvas, cx, vin_y)
+        vin_pads.append(pad)
+        canvas.rect("met2", lower.union(cuts.grow(rule("met2_via2_enclosure"), rule("met2_via2_enclosure_end"))))
+        if rail.x0 <= pad.x0 and pad.x1 <= rail.x1:
+            vreg_pads.append(_landing(canvas, cx, rail.cy)[1])
+
+    # met4 straps across the whole array, the VREG one onto the spine too
+    box = canvas.bbox()
+    ring = array.well_ring.bbox
+    vin = canvas.box("met4", box.x0, ring.y0, box.x1, max(pad.y1 for pad in vin_pads))
+    vreg = canvas.box("met4", box.x0, min(pad.y0 for pad in vreg_pads), box.x1, ring.y1)
+    spine = array.spine
+    via_stack(canvas, "met2", "met4", Rect(spine.x0, max(vreg.y0, spine.y0), spine.x1, min(vreg.y1, spine.y1)))
+    return vin, vreg
 
 
 def layout(params=None):
@@ -97,6 +170,6 @@ def layout(params=None):
     canvas = Canvas("power_array")
     pins = draw(canvas, p)
     for net in ports(p):
-        metal = "met1" if net in ("VIN", "VSS") else "met2" if net == "VREG" else "met3"
+        metal = "met4" if net in ("VIN", "VREG") else "met1" if net == "VSS" else "met3"
         canvas.pin(metal, net, pins[net])
     return canvas

@@ -36,16 +36,25 @@ PORTS = ports()
 
 
 @dataclass
+class Row:
+    devices: list        # left to right, the dummies included
+    active: list
+    source_bar: Rect     # met1, ring to ring
+    drain_rail: Rect     # met2, out to the spine
+
+
+@dataclass
 class Array:
     pins: dict
     well_ring: Ring
     cap_ring: Ring
     spine: Rect
+    rows: list = None
 
 
-def _switch(canvas, size, x, y, tie=False):
+def _switch(canvas, size, x, y, tie=False, contacts=(1, 0)):
     w, l, nf = size
-    return mos(canvas, "pfet", w, l, nf, x, y, tie_drains=tie)
+    return mos(canvas, "pfet", w, l, nf, x, y, tie_drains=tie, contacts=contacts)
 
 
 def draw(canvas, params=None, x=0.0, y=0.0):
@@ -66,14 +75,16 @@ def draw(canvas, params=None, x=0.0, y=0.0):
         raise TechError("the switches without moscap must be some, not all, of the gates")
     unit_size = (unit["switch_w"], unit["switch_l"], unit["switch_nf"])
     bare_size = tuple(p.get("capless_switch", unit_size))
-    scratch = {size: _switch(Canvas("scratch"), size, 0.0, 0.0) for size in {unit_size, bare_size}}
-    if rows * pitch - max(device.diff.width for device in scratch.values()) < DEVICE_GAP:
-        raise TechError(f"gate pitch {pitch} um leaves under {DEVICE_GAP} um between switches of a row")
+    contacts = tuple(p.get("contacts", (1, 0)))
+    scratch = {size: _switch(Canvas("scratch"), size, 0.0, 0.0, contacts=contacts) for size in {unit_size, bare_size}}
+    gap = p.get("device_gap", DEVICE_GAP)
+    if rows * pitch - max(device.diff.width for device in scratch.values()) < gap:
+        raise TechError(f"gate pitch {pitch} um leaves under {gap} um between switches of a row")
 
     # switch rows, staggered by one gate pitch so that each wire passes between switches
     lift = snap(max(-device.bbox.y0 for device in scratch.values()) + LIFT)
     row_pitch = snap(max(device.bbox.height for device in scratch.values()) + ROW_GAP)
-    switches, dummies, vreg_bars, vin_bars, everything = [], [], [], [], []
+    switches, dummies, vreg_bars, vin_bars, everything, rows_placed = [], [], [], [], [], []
     for row in range(rows):
         base = snap(y + lift + row * row_pitch)
         placed, active = [], []
@@ -82,7 +93,8 @@ def draw(canvas, params=None, x=0.0, y=0.0):
             used = 0 <= column < columns and index < len(gates)
             size = bare_size if used and gates[index] in capless else unit_size
             centre = x + (column * rows + row + 0.5) * pitch
-            device = _switch(canvas, size, snap(centre - scratch[size].diff.width / 2), base, tie=not used)
+            device = _switch(canvas, size, snap(centre - scratch[size].diff.width / 2), base, tie=not used,
+                             contacts=contacts)
             placed.append(device)
             if used:
                 active.append((column, device))
@@ -90,6 +102,7 @@ def draw(canvas, params=None, x=0.0, y=0.0):
         everything += placed
         dummies.append((placed[0], placed[1 + len(active)]))
         switches += [(row, column, device) for column, device in active]
+        rows_placed.append((placed, [device for _, device in active]))
         vin_bars.append(placed[0].source_bus.union(placed[-1].source_bus))
         drains = [device.drain_bus for _, device in active]
         # The bar runs at the lowest drain bus, since the gate via of a narrower
@@ -136,13 +149,11 @@ def draw(canvas, params=None, x=0.0, y=0.0):
 
     # VREG: row bars to a spine on the right, outside both rings
     spine_x = snap(max(well_ring.bbox.x1, cap_ring.bbox.x1) + SPINE_GAP)
-    for bar in vreg_bars + rails:
-        canvas.rect("met2", bar.union(Rect(bar.x0, bar.y0, spine_x, bar.y1)))
+    drawn = [canvas.rect("met2", bar.union(Rect(bar.x0, bar.y0, spine_x, bar.y1))) for bar in vreg_bars + rails]
     spine = canvas.box("met2", spine_x, vreg_bars[0].y0, spine_x + SPINE, rails[-1].y1)
 
     # VIN and VSS: source bars and dummy gates onto the rings
-    for bar in vin_bars:
-        canvas.box("met1", well_ring.met1_outer.x0, bar.y0, well_ring.met1_outer.x1, bar.y1)
+    sources = [canvas.box("met1", well_ring.met1_outer.x0, bar.y0, well_ring.met1_outer.x1, bar.y1) for bar in vin_bars]
     for left, right in dummies:
         tie_to_ring(canvas, left, well_ring, "left", source=False)
         tie_to_ring(canvas, right, well_ring, "right", source=False)
@@ -154,7 +165,9 @@ def draw(canvas, params=None, x=0.0, y=0.0):
 
     pins = {gates[index]: Rect(wire.x0, wire.y0, wire.x1, snap(wire.y0 + PIN)) for index, wire in wires.items()}
     pins.update(VIN=well_ring.bottom_met1(), VREG=spine, VSS=cap_ring.bottom_met1())
-    return Array(pins=pins, well_ring=well_ring, cap_ring=cap_ring, spine=spine)
+    rows_drawn = [Row(placed, active, source, rail)
+                  for (placed, active), source, rail in zip(rows_placed, sources, drawn)]
+    return Array(pins=pins, well_ring=well_ring, cap_ring=cap_ring, spine=spine, rows=rows_drawn)
 
 
 def layout(params=None):

@@ -45,26 +45,49 @@ def check_size(kind, w, l, nf):
             raise TechError(f"{name} = {value} um is off the {tech.GRID} um grid")
 
 
-def mos(canvas, kind, w, l, nf, x=0.0, y=0.0, tie_drains=False):
+def mos(canvas, kind, w, l, nf, x=0.0, y=0.0, tie_drains=False, contacts=(1, 0)):
     """Draw a transistor with its diffusion's lower left corner at (x, y).
 
     Sources are the even diffusion regions and go down to a met1 bus, drains
     the odd ones and go up through via1 to a met2 bus over the diffusion.  With
     tie_drains every region goes to the source bus, as in a moscap.
+
+    contacts gives the diffusion contacts of each region as (columns, wing).
+    A wing above zero widens every region beyond the channel by that many
+    contact rows above and below it, leaving poly.4 clear of the gates.
     """
     check_size(kind, w, l, nf)
+    columns, wing = contacts
+    if int(columns) != columns or columns < 1 or int(wing) != wing or wing < 0:
+        raise TechError(f"contacts must be whole numbers, at least one column and no negative wing, not {contacts}")
     licon = rule("licon_size")
+    step = snap(licon + rule("licon_space"))
     gate_space = rule("licon_gate_space")
-    inner = snap(licon + 2 * gate_space)
-    outer = snap_up(max(rule("diff_poly_extension"), gate_space + licon + rule("diff_licon_enclosure_end")))
+    if wing:
+        gate_space = snap(rule("poly_diff_space") + rule("diff_licon_enclosure"))
+    opening = snap(columns * step - rule("licon_space"))
+    inner = snap(opening + 2 * gate_space)
+    outer = snap_up(max(rule("diff_poly_extension"), gate_space + opening + rule("diff_licon_enclosure_end")))
     pitch = snap(l + inner)
     length = snap(2 * outer + nf * l + (nf - 1) * inner)
 
     diff = canvas.box("diff", x, y, x + length, y + w)
+    gate_x = [snap(x + outer + i * pitch) for i in range(nf)]
+
+    # contact rows, the outer ones on wings
+    lic_ys = fit(y + rule("diff_licon_enclosure_end"), y + w - rule("diff_licon_enclosure_end"),
+                 licon, rule("licon_space"))
+    lic_ys = [snap(lic_ys[0] - row * step) for row in range(wing, 0, -1)] + lic_ys
+    lic_ys += [snap(lic_ys[-1] + row * step) for row in range(1, wing + 1)]
+    edges = [x] + [snap(gx + l + rule("poly_diff_space")) for gx in gate_x]
+    ends = [snap(gx - rule("poly_diff_space")) for gx in gate_x] + [snap(x + length)]
+    wings = [canvas.box("diff", left, snap(lic_ys[0] - rule("diff_licon_enclosure_end")), right,
+                        snap(lic_ys[-1] + licon + rule("diff_licon_enclosure_end")))
+             for left, right in zip(edges, ends)] if wing else []
+    active = bound([diff] + wings)
 
     # fingers
-    gate_x = [snap(x + outer + i * pitch) for i in range(nf)]
-    bar_y0 = snap(y + w + GATE_GAP)
+    bar_y0 = snap(active.y1 + GATE_GAP)
     poly_bar = Rect(x, bar_y0, x + length, snap(bar_y0 + licon + 2 * rule("poly_licon_enclosure_end")))
     gates = []
     for gx in gate_x:
@@ -90,10 +113,8 @@ def mos(canvas, kind, w, l, nf, x=0.0, y=0.0, tie_drains=False):
                           lic_y + rule("mcon_size") + rule("met1_mcon_enclosure"))
 
     # source and drain regions
-    region_x = [snap(x + outer - gate_space - licon)]
+    region_x = [snap(x + outer - gate_space - opening)]
     region_x += [snap(gx + l + gate_space) for gx in gate_x]
-    lic_ys = fit(y + rule("diff_licon_enclosure_end"), y + w - rule("diff_licon_enclosure_end"),
-                 licon, rule("licon_space"))
     li_y0 = snap(lic_ys[0] - rule("li_licon_enclosure_end"))
     li_y1 = snap(lic_ys[-1] + licon + rule("li_licon_enclosure_end"))
     short = snap_up(max(0.0, MIN_STRIPE - (li_y1 - li_y0)) / 2)
@@ -106,17 +127,23 @@ def mos(canvas, kind, w, l, nf, x=0.0, y=0.0, tie_drains=False):
     if not via_ys:
         via_ys = [snap(y + w / 2 - rule("via_size") / 2)]
 
-    source_bus = Rect(region_x[0] + licon / 2 - stripe_half, snap(y - SOURCE_GAP - SOURCE_BUS),
-                      region_x[-1] + licon / 2 + stripe_half, snap(y - SOURCE_GAP))
+    floor = snap(y - SOURCE_GAP)
+    if wing:
+        floor = snap(min(mcon_ys[0] - rule("met1_mcon_enclosure_end"), via_ys[0] - rule("met1_via_enclosure_end"))
+                     - SOURCE_GAP)
+    source_bus = Rect(region_x[0] + opening / 2 - stripe_half, snap(floor - SOURCE_BUS),
+                      region_x[-1] + opening / 2 + stripe_half, floor)
     stripes = []
     drain_vias = []
     for index, rx in enumerate(region_x):
-        for ly in lic_ys:
-            canvas.box("licon", rx, ly, rx + licon, ly + licon)
-        canvas.box("li", rx, li_y0, rx + licon, li_y1)
-        for my in mcon_ys:
-            canvas.box("mcon", rx, my, rx + rule("mcon_size"), my + rule("mcon_size"))
-        centre = rx + licon / 2
+        for column in range(columns):
+            for ly in lic_ys:
+                canvas.box("licon", rx + column * step, ly, rx + column * step + licon, ly + licon)
+        canvas.box("li", rx, li_y0, rx + opening, li_y1)
+        for mx in fit(rx, rx + opening, rule("mcon_size"), rule("mcon_space")):
+            for my in mcon_ys:
+                canvas.box("mcon", mx, my, mx + rule("mcon_size"), my + rule("mcon_size"))
+        centre = rx + opening / 2
         top = snap(mcon_ys[-1] + rule("mcon_size") + rule("met1_mcon_enclosure_end"))
         bottom = snap(mcon_ys[0] - rule("met1_mcon_enclosure_end"))
         is_source = tie_drains or index % 2 == 0
@@ -134,16 +161,16 @@ def mos(canvas, kind, w, l, nf, x=0.0, y=0.0, tie_drains=False):
 
     drain_bus = None
     if drain_vias:
-        span = bound(drain_vias)
-        drain_bus = canvas.rect("met2", span.grow(rule("met2_via_enclosure_end")))
+        vias = bound(drain_vias)
+        drain_bus = canvas.rect("met2", vias.grow(rule("met2_via_enclosure_end")))
 
     # implant and well
-    implant = canvas.rect("nsdm" if kind == "nfet" else "psdm", diff.grow(rule("implant_enclosure")))
+    implant = canvas.rect("nsdm" if kind == "nfet" else "psdm", active.grow(rule("implant_enclosure")))
     nwell = None
     if kind == "pfet":
-        nwell = canvas.rect("nwell", diff.grow(rule("pdiff_nwell_enclosure")).widened(rule("nwell_width")))
+        nwell = canvas.rect("nwell", active.grow(rule("pdiff_nwell_enclosure")).widened(rule("nwell_width")))
 
-    box = bound([diff, poly_bar, gate_bar, source_bus, drain_bus, implant, nwell,
+    box = bound([active, poly_bar, gate_bar, source_bus, drain_bus, implant, nwell,
                  Rect(x, y - rule("poly_endcap"), x, y)] + stripes)
     return Mos(kind=kind, w=w, l=l, nf=nf, diff=diff, gates=gates, gate_bar=gate_bar,
                source_bus=source_bus, drain_bus=drain_bus, stripes=stripes,
