@@ -80,7 +80,7 @@ A second reading of the architecture and the specification, made without simulat
    * - R13
      - serious
      - With no load nothing discharges VREG, so the regulator gets a bleed from VREG to VSS of at least ten times the array's off-state leakage at ff, 100 C and 1.98 V, counted within iq, and ``idle`` also prints ``error_mv`` under an own row.
-     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. With the switch at L = 0.20 um, VREG rises at 100 C by 100 mV in 1.6 ms and reaches 1.63 V after 5 ms. At -40 C it moves 1.2 mV in 1 ms. At L = 0.18 um the same run gave 100 mV in 0.31 ms. The sizing study chose a bleed of res_xhigh_po_0p35 at L 25 um (6.5 uA at 1.2 V and tt), counted within iq in its loop model, whose idle error stays inside its row at every grid point, with 42.9 mV of margin at the worst (power array sizing datasheet, section 5). The bleed's layout and the ldo ``spec:idle_error`` row are not built yet (release 2, power array and regulator benches), and the ``cell:ldo`` row of the pending list holds them.
+     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. With the switch at L = 0.20 um, VREG rises at 100 C by 100 mV in 1.6 ms and reaches 1.63 V after 5 ms. At -40 C it moves 1.2 mV in 1 ms. At L = 0.18 um the same run gave 100 mV in 0.31 ms. The sizing study chose a bleed of res_xhigh_po_0p35 at L 25 um (6.5 uA at 1.2 V and tt), counted within iq in its loop model, whose idle error stays inside its row at every grid point, with 42.9 mV of margin at the worst (power array sizing datasheet, section 5). The bleed is drawn in ``power_array``, and primitives ``spec:array_leakage`` holds the array's off-state VIN current at a tenth of the bleed or less at ff, 100 C and 1.98 V: 26 nA, 0.47% of the bleed's 5.67 uA, in ``signoff run signoff/primitives.toml`` (primitives datasheet, section 12). ``spec:array_bleed`` holds the bleed within the range that the loop model ran with. The ldo ``spec:idle_error`` row is not built yet (release 2, regulator benches), and the ``cell:ldo`` row of the pending list holds it.
    * - R14
      - minor
      - The unit switch is drawn at L = 0.20 um, and the fast, hot, high-supply case is kept as an own corner and row of the primitives configuration.
@@ -134,8 +134,8 @@ The review of the release 1 cells gave R18, checked by hand on the kit's Magic c
    * - R23
      - serious
      - The regulator's locked limits add the corner ss_cold (ss, 1.62 V, -40 C, res and cap high), at which every regulator row runs. The sizing study sweeps the slow, cold crossing.
-     - The sizing study's DC sweeps run at ss_cold, which is the worst corner of every unit size, and its fresh run gives 1.313 mA there at N = 57 (power array sizing datasheet, section 2). ldo ``spec:imax`` at ss_cold is not built yet (release 2, regulator benches).
+     - The sizing study's DC sweeps run at ss_cold, which is the worst corner of every unit size, and its fresh run gives 1.313 mA there at N = 57 (power array sizing datasheet, section 2). primitives ``spec:array_imax`` runs at an own corner ss_cold, where the extracted array with wire and contact resistance gives 1.308 mA, 2.1% under the model (primitives datasheet, section 12). ldo ``spec:imax`` at ss_cold is not built yet (release 2, regulator benches).
    * - R31
      - minor
      - The unit's length is a lever beside its width, and the study weighs N against the controller's size and the cost a cycle.
-     - The sizing study weighed three lengths (0.15, 0.18 and 0.20 um) at W 0.42 and 0.57 um. The 0.57/0.15 um unit reaches 1.3 mA at N = 40 but fails the loop grid, so N is 57; the controller grows to 119.68 x 60 um and its d_cosim cost a cycle is in the power array sizing datasheet, section 11. ``array_imax`` and ``array_leakage`` are not built yet (release 2, power array).
+     - The sizing study weighed three lengths (0.15, 0.18 and 0.20 um) at W 0.42 and 0.57 um. The 0.57/0.15 um unit reaches 1.3 mA at N = 40 but fails the loop grid, so N is 57; the controller grows to 119.68 x 60 um and its d_cosim cost a cycle is in the power array sizing datasheet, section 11. primitives ``spec:array_imax`` gives at least 1.308 mA at every corner and ``spec:array_leakage`` 0.47% of the bleed at ff, 100 C and 1.98 V on the extracted array (primitives datasheet, section 12).

@@ -29,6 +29,17 @@ mim_tile_4x4        4 x 4 units of 20 x 20 um                 7346.02      TOP B
 comparator          StrongARM, 4 x 3.0/0.5 pair a side        425.41       CLK INP INN OUT VIN VSS         comparator         PASS
 ==================  ========================================  ===========  ==============================  =================  =======
 
+Release 2 adds the cells below at the size that the power array sizing study chose, signed off in the same configuration. The areas are those of ``signoff run signoff/primitives.toml`` at commit ecef41b.
+
+==================  ========================================  ===========  ==============================  =================  =======
+Cell                Size                                      Area (um2)   Pins                            Configuration      Verdict
+==================  ========================================  ===========  ==============================  =================  =======
+power_array         57 units 0.42/0.18, 1 direct switch,      1100.59      CTRL0-CTRL56 DIR_N0 VIN VREG    primitives         PASS
+                    res_xhigh_po_0p35 bleed of L 25 um                     VSS
+decap_tile          6 x 6 MiM units of 20 x 20 um over 48     16370.12     TOP BOT GATE VSS                primitives         PASS
+                    moscap fingers of 24/8 um
+==================  ========================================  ===========  ==============================  =================  =======
+
 The configurations are ``signoff/primitives.toml`` and ``signoff/comparator.toml``. Both run in CI from a clean clone with ``.ci/run``, which builds every layout and netlist from source first.
 
 2 Datasheets
@@ -36,7 +47,7 @@ The configurations are ``signoff/primitives.toml`` and ``signoff/comparator.toml
 
 The datasheets give each cell's design, parameters, pins, figures at every corner, the hand comparisons and the runs that made them.
 
-- `Primitives datasheet <primitives.rst>`_: unit_switch, switch_array, cc_pair, mirror, mim_tile, ptap_ring and nwell_ring, at both sizes, with the ring and shield check and the crossings.
+- `Primitives datasheet <primitives.rst>`_: unit_switch, switch_array, cc_pair, mirror, mim_tile, ptap_ring and nwell_ring, at both sizes, the power array and the decoupling tile at the chosen size, with the ring and shield check and the crossings.
 - `Comparator datasheet <comparator.rst>`_: the StrongARM comparator, its sizing, Monte Carlo over 500 samples, crossings and planted fault.
 - `Controller datasheet <ldo_ctrl.rst>`_: the thermometer controller of release 2 (``ldo_ctrl``, placed and routed on sky130_fd_sc_hd, SIGNOFF PASS in ``signoff run signoff/ldo_ctrl.toml``).
 - `Power array sizing datasheet <sizing.rst>`_: the study of release 2 that chose the regulator's unit switch, N, the direct switch, the bleed and C, with its DC model, loop model, grid, transistor-level comparison and costs.
@@ -54,7 +65,7 @@ Row                                    Reason
 =====================================  ==================================================================
 miss:magic_met4_over_capm              the kit's Magic extraction counts met4 over met3 under the capm
 fault:half_width_input                 caught on the comparator, its regulator entry follows in release 2
-fault:open_unit_gate                   caught on the primitives, its regulator entry follows in release 2
+fault:open_unit_gate                   caught on switch_array and power_array, its regulator entry follows
 fault:cut_mim_spacing                  caught on the primitives, its regulator entry follows in release 2
 fault:deleted_guard_ring               caught on the primitives, its regulator entry follows in release 2
 =====================================  ==================================================================

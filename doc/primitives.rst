@@ -319,7 +319,7 @@ Guard rings and the MiM shield cannot be seen by extraction, so ``tahlib/checks/
 
 A ring is closed when its tap is one polygon with one hole, li1 and met1 over the tap each form one polygon with one hole, and squares of 1 um centred on its licon cuts, and again on its mcon cuts, form an unbroken band around the ring. A gap shows as a bare piece of tap that reaches from the ring's inner edge to its outer edge, so the rule does not depend on the ring's width. Cuts 1 um apart centre to centre therefore pass, and cuts 1.005 um apart fail. The plate is taken from the capm rather than from the merged met3, so that a met3 strap that leaves a tile needs no shield along its length. Devices in subcells whose names start with ``sky130_fd_`` are left out. An exception needs an entry with its cell, kind, a point inside the device and a reason in ``signoff/rings_exceptions.toml``, which holds none. A missing, garbled or empty input, or a malformed exception, ends the check with exit code 2. A device that fails gives a line with the cell, the device's kind and place and the words "ring missing" or "shield missing", and exit code 1.
 
-``tests/test_ring_check.py`` runs the check on layouts written by ``tests/cases/rings/layouts.py``. It covers contact gaps of exactly 1 um and of 1.005 um for licon and mcon in rings 0.41 um and 1.2 um wide, a 1.2 um ring with its cuts 0.5 um apart, shield margins of 1.0 um and 0.995 um, a shield with an opening, a shield on met2 alone, met2 between the plate and the shield, a met3 strap leaving the plate, rings broken in tap, li1 or met1 alone, devices in the wrong kind of ring or in none, a kit subcell and an own subcell, exceptions with and without a reason and a stale one, and a missing, garbled, truncated or absent GDS. The check passes on all seven cells of this datasheet.
+``tests/test_ring_check.py`` runs the check on layouts written by ``tests/cases/rings/layouts.py``. It covers contact gaps of exactly 1 um and of 1.005 um for licon and mcon in rings 0.41 um and 1.2 um wide, a 1.2 um ring with its cuts 0.5 um apart, shield margins of 1.0 um and 0.995 um, a shield with an opening, a shield on met2 alone, met2 between the plate and the shield, a met3 strap leaving the plate, rings broken in tap, li1 or met1 alone, devices in the wrong kind of ring or in none, a kit subcell and an own subcell, exceptions with and without a reason and a stale one, and a missing, garbled, truncated or absent GDS. The check passes on every cell of this datasheet.
 
 8 Planted faults
 ================
@@ -330,14 +330,17 @@ Each fault is a patch under ``tests/faults/`` that the sign-off run applies to a
 Fault                Patch                                       Caught by
 ===================  ==========================================  ====================================================
 cut_mim_spacing      mim_tile unit spacing 0.8 um (capm.2a)      drc of mim_tile, 4 capm.2a violations
-open_unit_gate       via1 of switch_array unit 3 left out        lvs of switch_array, CTRL3 lacks its pfet gate
+open_unit_gate       via1 of unit 3 in the shared array drawing  lvs of switch_array, switch_array_4x8 and
+                     left out                                    power_array, CTRL3 lacks its pfet gate
+open_unit_gate       second entry: via1 of power_array's CTRL40  lvs of power_array alone, CTRL40 lacks its
+                     unit left out                               pfet gate
 deleted_guard_ring   cc_pair's ring drawn into a scratch canvas  ``make check-rings`` exits non-zero with "ring missing"
 ===================  ==========================================  ====================================================
 
 9 Sign-off run
 ==============
 
-The sign-off run passes drc, lvs and pex for all fourteen cells (section 10 adds the second sizes) and catches all three faults. It meets every row and ends ``SIGNOFF PASS``. The whole run took 17 s of wall time on 8 cores at commit 884916e. ``.ci/run`` runs it beside the comparator's configuration, and its wall time is given in the comparator datasheet.
+The sign-off run passes drc, lvs and pex for all sixteen cells (section 10 adds the second sizes, sections 12 and 13 the cells at the chosen size) and catches all four faults. It meets every row and ends ``SIGNOFF PASS``. The whole run took 57 s of wall time on 8 cores at commit ecef41b, against 17 s at commit 884916e before the power array, the tile, the corner ss_cold and the fourth fault. ``.ci/run`` runs it beside the comparator's configuration, and its wall time is given in the comparator datasheet.
 
 The figures of every row at every corner are listed below, on the extracted netlists.
 
@@ -391,7 +394,88 @@ The figures of ``signoff run signoff/crossings/primitives_crossings.toml`` are l
 
 .. include:: tables/primitives_crossings_figures.rst
 
-Every row holds at every crossing. The bottom-plate share is highest at slow_passives, 2.11% for the 2 x 2 tile and 2.07% for the 4 x 4 tile, where low MiM density meets nominal wiring as at ff_cold (section 5.3). With the met2 shield the 2 x 2 tile gave 5.24% there. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 35 s on 8 cores at commit 8dbc9d8.
+Every row holds at every crossing. The power array is extracted with wire and contact resistance here too, and its least current is 1.308 mA at slow_cold. The decoupling tile gives 104.3 to 104.5% of the study's density and a bottom-plate share of at most 2.18% (slow_passives). The bottom-plate share is highest at slow_passives, 2.11% for the 2 x 2 tile and 2.07% for the 4 x 4 tile, where low MiM density meets nominal wiring as at ff_cold (section 5.3). With the met2 shield the 2 x 2 tile gave 5.24% there. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 65 s on 8 cores at commit ecef41b with the crossings configuration's change not yet committed, against 35 s at commit 8dbc9d8 before the power array and the tile.
+
+12 power_array
+==============
+
+12.1 Design
+-----------
+
+The power array is the regulator's PMOS switch array at the size that the sizing study chose (power array sizing datasheet, section 1). It holds N = 57 unit switches, each a pfet_01v8 of W 0.42 um and L 0.18 um paired with its moscap of two nfet_01v8 fingers of 1.0/0.5 um, one direct switch of the unit's size without a moscap, and the bleed, one sky130_fd_pr__res_xhigh_po_0p35 of L 25 um from VREG to VSS. ``power_array.py`` reads every size from ``tahlib/sizing/choice.json`` through ``tahlib/cells/choice.py``, which refuses a choice whose pin pitch differs from the controller's (``flow/ldo_ctrl/pins.tcl``) or whose N and D differ from ``rtl/ldo_ctrl_params.vh``. The schematic is typed out from the same table.
+
+The switches are drawn by the generator of ``switch_array`` in two rows of 29 with a dummy switch at each end of a row, staggered by one gate pitch so that every gate wire passes between switches to the bottom edge. The direct switch takes the last slot, and its moscap slot holds a shorted dummy. The switches sit in one n-well ring tied to VIN and the moscaps in one p-tap ring tied to VSS. The bleed is a straight bar above the moscap ring, VSS at one head and VREG at the other. Magic reports the bar's length as its POLYRES length, so POLYRES is drawn exactly 25 um long, and the VREG head is the one that Magic lists first, so the extracted resistor keeps the schematic's terminal order, because the kit's model is not symmetric in its ends. LVS does not compare resistor bodies, so the row ``array_bleed`` is what holds the length.
+
+The gate pins leave the bottom edge on met3 at the controller's pitch of 0.92 um and in its pin order, CTRL0 to CTRL56 and then DIR_N0, so that the regulator joins them to the controller's ctrl and dir_n pins with straight wires. The pins are listed below.
+
+===============  =====  ==================================================
+Pin              Layer  Function
+===============  =====  ==================================================
+CTRL0-CTRL56     met3   unit switch gates, active low, left to right
+DIR_N0           met3   direct switch gate, active low, last on the edge
+VIN              met4   strap over the upper row, switch sources and n-well ring
+VREG             met4   strap over the upper row, switch drains, moscap gates, bleed
+VSS              met1   p-tap ring, moscap source, drain and body, bleed
+===============  =====  ==================================================
+
+At the study's 1.3 mA the array's contacts and wiring matter. A first layout with one contact on each side of every 0.42 um switch, VIN fed round the n-well ring and VREG taken from each row's rail at one end, gave 9 to 13% less current than the model on its extracted netlist with wire resistance, because Magic charges about 585 Ohm for each contact onto p+ diffusion. Each switch's source and drain regions therefore hold two contact columns and reach one contact row past the channel above and below it, keeping 0.075 um from the gate (poly.4), which gives six contacts a side at the same W and L. A met1 tie for VIN and a met2 link for VREG join the two rows through every gap between switches, and via stacks with two cuts drop from two met4 straps across the whole cell onto the upper row's source bar and drain rail, between its gate wires. The VIN and VREG pins are on those straps, so the regulator can join them with wide straps of its own. The attempts are listed below, with the extracted current at VIN 1.62 V and VREG 1.16 V (``signoff sim signoff/primitives.toml array`` with parasitics "rc") against the model at N + D = 58.
+
+=====================================================  ================  ================  ================  ================  ==========
+Layout                                                 tt (mA)           ss_hot (mA)       ss_cold (mA)      ff_cold (mA)      Height
+=====================================================  ================  ================  ================  ================  ==========
+one contact a side, fed at the ends                    1.5132 (-11.6%)   1.3503 (-10.3%)   1.2115 (-9.3%)    1.6649 (-12.7%)   14.11 um
+two contact columns                                    1.5582 (-8.9%)    1.3860 (-7.9%)    1.2405 (-7.2%)    1.7196 (-9.9%)    14.11 um
+one column reaching one row past the channel           1.5757 (-7.9%)    1.3998 (-7.0%)    1.2517 (-6.3%)    1.7409 (-8.7%)    15.25 um
+ties and met4 straps, one contact a side               1.5711 (-8.2%)    1.3961 (-7.2%)    1.2485 (-6.6%)    1.7354 (-9.0%)    14.11 um
+two columns with ties and straps                       1.6202 (-5.3%)    1.4346 (-4.7%)    1.2797 (-4.2%)    1.7955 (-5.9%)    14.11 um
+two columns one row past the channel, ties, straps     1.6650 (-2.7%)    1.4695 (-2.4%)    1.3078 (-2.1%)    1.8508 (-3.0%)    15.25 um
+two columns two rows past the channel, ties, straps    1.6767 (-2.0%)    1.4787 (-1.8%)    1.3151 (-1.6%)    1.8653 (-2.2%)    16.65 um
+=====================================================  ================  ================  ================  ================  ==========
+
+The sixth layout is the cell. Contacts further from the channel helped little, because the diffusion between them and the channel carries the current, and the straps alone did not reach 5%. In the cell the wiring costs about 0.2% and the contacts the rest. The seventh would give 1% more current for 1.4 um more height.
+
+The cell measures 72.17 um by 15.25 um, and the sign-off run reports ``power_array.area_um2`` as 1100.59. The sizing study estimated 1898 um2 for the array and bleed from the release 1 array.
+
+12.2 Rows
+---------
+
+The ``array`` bench (``benches/primitives/array.sp``) ties every gate to one node. With the gates at 0 V, VIN at 1.62 V at every corner and VREG at VREF - 40 mV (1.16 V), it prints ``imax_ma``, the VIN current, which is the array's maximum load current of the sizing study. With VIN, the gates and VREG at 1.2 V no switch leaks into VREG, and it prints ``bleed_ua``, the current of the VREG source. With the gates at VIN = {vdd} and VREG at 1.2 V it prints ``leak_pct``, the VIN current as a share of that bleed. The rows are listed below.
+
+======================  ===========================  =======================================
+Row                     Limit                        Corners
+======================  ===========================  =======================================
+array_imax              at least 1 mA                every corner, VIN 1.62 V
+array_leakage           at most 10%                  ff_hot_high (ff, 100 C, VIN 1.98 V)
+array_bleed             5.66 to 7.67 uA              every corner
+======================  ===========================  =======================================
+
+The array carries least current at ss and -40 C, which the locked corners leave out, so the configuration adds its own corner ss_cold (ss, 1.62 V, -40 C, res and cap high), at which every row runs. The bleed row holds the bleed inside the range that the sizing study's loop model ran with, 5.67 uA at high res and 7.67 uA at low res, because a shorter bar would take more of iq and a longer one would lift the idle error. The leakage row holds the array's off-state current at a tenth of the bleed or less (design review, R13).
+
+12.3 Figures
+------------
+
+The figures of ``signoff run signoff/primitives.toml`` at commit ecef41b are listed below, with the sizing model at N + D = 58 (``tahlib/sizing/model.json``, VREF 1.2 V), because the direct switch has the unit's size and conducts whenever VREG is low. The array is extracted with wire and contact resistance (``[[cell]]`` entry of the configuration). On its schematic the bench gives the model's current to 0.0001%.
+
+===========  ==========  ===========  ==========  ==========  ==========
+Corner       imax_ma     Model (mA)   Difference  bleed_ua    leak_pct
+===========  ==========  ===========  ==========  ==========  ==========
+tt           1.6650      1.7108       -2.7%       6.514       
+ss_hot       1.4695      1.5050       -2.4%       5.665       
+ss_cold      1.3078      1.3363       -2.1%       5.665       
+ff_cold      1.8508      1.9076       -3.0%       7.663       
+ff_hot_high  2.0650      2.1353 (1)   -3.3%       5.665       0.465
+===========  ==========  ===========  ==========  ==========  ==========
+
+(1) The model has no ff, 100 C corner, so the figure is the bench on the schematic.
+
+Every corner is inside the 5% of the model, and the least current, 1.308 mA at ss_cold, clears the 1 mA row by 31%. The bleed is the sizing study's ngspice table at each res corner (6.516, 5.666 and 7.666 uA for nominal, high and low res) less 0.02 to 0.04% for its contact heads. The array's off-state VIN current at ff, 100 C and 1.98 V is 26 nA, 0.47% of the bleed, so the bleed sinks over 200 times the leakage against the row's ten.
+
+The new runs cost little. One ``array`` run takes about 1 s and one ``tile`` run under 1 s, ``signoff sim`` of either at all five corners 3 to 6 s, and the whole ``signoff run signoff/primitives.toml`` with 16 cells, 15 rows at five corners and four faults took 57 s of wall time on 8 cores at commit ecef41b (56 s with the array extracted with capacitance only, at 28e2ba2).
+
+12.4 Checks and fault
+---------------------
+
+``make check-rings`` finds the 58 switches and four dummies inside the n-well ring and the moscaps and dummies inside the p-tap ring. The planted fault ``open_unit_gate`` has a second entry on this cell, ``open_unit_gate_power_array``, whose patch leaves out the via1 under CTRL40's gate, and lvs fails on power_array alone (CTRL40 lacks its pfet gate). ``tests/test_power_array.py`` covers the generator: the choice's unit, N and bleed length move both views, the pins lie left to right at exactly the pitch, a pitch that differs from the controller's fails, and a missing or garbled choice fails.
 
 13 decap_tile
 =============
