@@ -121,7 +121,7 @@ The review of the release 1 cells gave R18, checked by hand on the kit's Magic c
      - The sizing study (power array sizing datasheet, sections 4 to 7): 168 candidates on 410 grid points at 10 MHz, two accepted. Every 0.57/0.15 um candidate (N = 40) fails, and the chosen 0.42/0.18 um unit at N = 57 meets every row, with a denser probe of 1804 points and no failure. Its d_cosim run at the error row's worst point gave -22.5 mV against the model's -22.6 mV. ldo ``spec:startup``, ``spec:error`` and ``spec:error_mismatch`` are not built yet (release 2, regulator benches).
    * - R20
      - serious
-     - The regulator benches set the maximum step to a hundredth of the clock period with the clock edges as breakpoints, and each issue measures the cost a cycle at all three clocks.
+     - The regulator benches set the maximum step to a hundredth of the clock period with the clock edges as breakpoints, and every change that adds regulator runs measures the cost a cycle at all three clocks.
      - The sizing study's d_cosim runs use that step, and their cost a cycle at 10 MHz, 1 MHz and 100 kHz is in the power array sizing datasheet, section 11. The regulator benches are not built yet (release 2).
    * - R21
      - minor
