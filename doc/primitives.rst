@@ -470,7 +470,7 @@ ff_hot_high  2.0650      2.1353 (1)   -3.3%       5.665       0.465
 
 Every corner is inside the 5% of the model, and the least current, 1.308 mA at ss_cold, clears the 1 mA row by 31%. The bleed is the sizing study's ngspice table at each res corner (6.516, 5.666 and 7.666 uA for nominal, high and low res) less 0.02 to 0.04% for its contact heads. The array's off-state VIN current at ff, 100 C and 1.98 V is 26 nA, 0.47% of the bleed, so the bleed sinks over 200 times the leakage against the row's ten.
 
-The new runs cost little. One ``array`` run takes about 1 s and one ``tile`` run under 1 s, ``signoff sim`` of either at all five corners 3 to 6 s, and the whole ``signoff run signoff/primitives.toml`` with 16 cells, 15 rows at five corners and four faults took 57 s of wall time on 8 cores at commit ecef41b (56 s with the array extracted with capacitance only, at 28e2ba2). On a clean clone of commit a3a8a10 with an empty HOME, ``.ci/run`` passed with a CI wall time of 542 s, against 540 s at commit 40682c1, because the primitives run stays shorter than the controller's flow and sign-off beside it.
+The new runs cost little. One ``array`` run takes about 1 s and one ``tile`` run under 1 s, ``signoff sim`` of either at all five corners 3 to 6 s, and the whole ``signoff run signoff/primitives.toml`` with 16 cells, 15 rows at five corners and four faults took 57 s of wall time on 8 cores at commit ecef41b (56 s with the array extracted with capacitance only, at 28e2ba2). On a clean clone of commit a3a8a10 with an empty HOME, ``.ci/run`` passed with a CI wall time of 542 s, against 540 s at commit 40682c1. The primitives run is much shorter than the controller's sign-off, which runs beside it.
 
 12.4 Checks and fault
 ---------------------
