@@ -6,6 +6,7 @@ import math
 import pathlib
 
 from tahlib.flow import ctrl
+from tahlib.tech import DEVICES
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CHOICE = ROOT / "tahlib" / "sizing" / "choice.json"
@@ -20,7 +21,7 @@ TABLES = {
     "decap":    (("mim_w", "mim_l", "mim_count", "mos_w", "mos_l", "mos_count"), ("mim_count", "mos_count")),
 }
 NUMBERS = ("n", "tile_pitch", "pitch")
-BLEEDS = ("sky130_fd_pr__res_xhigh_po_0p35",)
+BLEEDS = (DEVICES["xres"],)
 
 
 class ChoiceError(ValueError):
