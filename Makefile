@@ -22,7 +22,9 @@ $(VENV)/ready: pyproject.toml
 # ------------------------------------------------------------------------------
 # Layouts and schematics
 # ------------------------------------------------------------------------------
-build: netlists gds ctrl
+# The regulator's layout and schematic read the routed controller, so the flow
+# runs first.  gds and netlists do not remake it, which keeps a fault's build short.
+build: ctrl netlists gds
 
 gds: $(VENV)/ready
 	$(PYTHON) -m tahlib build all
@@ -55,9 +57,11 @@ $(CTRL_GDS): rtl/ldo_ctrl.v rtl/ldo_ctrl_params.vh $(wildcard flow/ldo_ctrl/*)
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+RINGS ?= build/gds/*.gds
+
 check-rings: gds
-	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "check-rings: build/gds holds no GDS"; exit 1; }
-	$(PYTHON) -m tahlib.checks.rings --exceptions signoff/rings_exceptions.toml build/gds/*.gds
+	@ls $(RINGS) >/dev/null 2>&1 || { echo "check-rings: no GDS at $(RINGS)"; exit 1; }
+	$(PYTHON) -m tahlib.checks.rings --exceptions signoff/rings_exceptions.toml $(RINGS)
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \

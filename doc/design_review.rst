@@ -42,7 +42,7 @@ The architecture was reviewed once before any cell was drawn, and findings R1 to
    * - R7
      - serious
      - ``mim_tile`` is a 2 x 2 array over one shield with its unit spacing as a parameter, so that the fault ``cut_mim_spacing`` has a spacing to cut in release 1.
-     - primitives ``faults``: ``signoff run signoff/primitives.toml`` plants ``cut_mim_spacing`` (unit spacing 0.8 um) and ``drc`` of ``mim_tile`` fails on four capm.2a violations. The ldo ``faults`` entry is not built yet (release 2, regulator layout).
+     - primitives ``faults``: ``signoff run signoff/primitives.toml`` plants ``cut_mim_spacing`` (unit spacing 0.8 um) and ``drc`` of ``mim_tile`` fails on four capm.2a violations. ldo ``faults``: ``signoff run signoff/ldo.toml`` plants the same spacing in the regulator's ``decap_tile`` and ``drc`` of ``ldo`` fails on 60 capm.2a violations (regulator datasheet, section 3.3).
    * - R8
      - serious
      - Each failing item of a configuration that has run stands on its own pending row, and the lock is narrowed after each first run.
@@ -50,11 +50,11 @@ The architecture was reviewed once before any cell was drawn, and findings R1 to
    * - R9
      - minor
      - The regulator streams the controller from its DEF with the kit's cell GDS, because the flow's copy of several cells breaks Magic's licon.8a rule.
-     - ldo ``drc``. Not built yet (release 2, regulator layout).
+     - ldo ``drc``: ``signoff run signoff/ldo.toml`` finds no violation of the kit's KLayout deck or of Magic's full rules in the regulator, whose controller ``tahlib/flow/stream.py`` streams from the DEF with the kit's cell GDS (regulator datasheet, section 3). ``tests/test_stream.py`` compares every streamed cell with the kit's.
    * - R10
      - minor
      - The controller registers on the falling edge, half a cycle after the comparator decides.
-     - ldo_ctrl ``slack``: ``signoff run signoff/ldo_ctrl.toml`` times ``cmp`` from the rising edge to the falling-edge registers with an input budget of 20 ns, and gives a setup slack of 27.1 ns at ss_100C_1v60 and a hold slack of 0.128 ns at ff_n40C_1v95. The ldo benches are not built yet (release 2).
+     - ldo_ctrl ``slack``: ``signoff run signoff/ldo_ctrl.toml`` times ``cmp`` from the rising edge to the falling-edge registers with an input budget of 20 ns, and gives a setup slack of 26.7 ns at ss_100C_1v60 and a hold slack of 0.126 ns at ff_n40C_1v95. The ldo benches are not built yet (release 2).
    * - R11
      - minor
      - The stretch row undershoot stays listed as unmet at about 100 pF, with the analysis and the best figure.
@@ -80,7 +80,7 @@ A second reading of the architecture and the specification, made without simulat
    * - R13
      - serious
      - With no load nothing discharges VREG, so the regulator gets a bleed from VREG to VSS of at least ten times the array's off-state leakage at ff, 100 C and 1.98 V, counted within iq, and ``idle`` also prints ``error_mv`` under an own row.
-     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. With the switch at L = 0.20 um, VREG rises at 100 C by 100 mV in 1.6 ms and reaches 1.63 V after 5 ms. At -40 C it moves 1.2 mV in 1 ms. At L = 0.18 um the same run gave 100 mV in 0.31 ms. The sizing study chose a bleed of res_xhigh_po_0p35 at L 25 um (6.5 uA at 1.2 V and tt), counted within iq in its loop model, whose idle error stays inside its row at every grid point, with 42.9 mV of margin at the worst (power array sizing datasheet, section 5). The bleed is drawn in ``power_array``, and primitives ``spec:array_leakage`` holds the array's off-state VIN current at a tenth of the bleed or less at ff, 100 C and 1.98 V: 26 nA, 0.47% of the bleed's 5.67 uA, in ``signoff run signoff/primitives.toml`` (primitives datasheet, section 12). ``spec:array_bleed`` holds the bleed within the range that the loop model ran with. The ldo ``spec:idle_error`` row is not built yet (release 2, regulator benches), and the ``cell:ldo`` row of the pending list holds it.
+     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. With the switch at L = 0.20 um, VREG rises at 100 C by 100 mV in 1.6 ms and reaches 1.63 V after 5 ms. At -40 C it moves 1.2 mV in 1 ms. At L = 0.18 um the same run gave 100 mV in 0.31 ms. The sizing study chose a bleed of res_xhigh_po_0p35 at L 25 um (6.5 uA at 1.2 V and tt), counted within iq in its loop model, whose idle error stays inside its row at every grid point, with 42.9 mV of margin at the worst (power array sizing datasheet, section 5). The bleed is drawn in ``power_array``, and primitives ``spec:array_leakage`` holds the array's off-state VIN current at a tenth of the bleed or less at ff, 100 C and 1.98 V: 26 nA, 0.47% of the bleed's 5.67 uA, in ``signoff run signoff/primitives.toml`` (primitives datasheet, section 12). ``spec:array_bleed`` holds the bleed within the range that the loop model ran with. The ldo ``spec:idle_error`` row is written in ``signoff/ldo.toml`` and waits for the ``idle`` bench (release 2, regulator benches) on its own row of the pending list.
    * - R14
      - minor
      - The unit switch is drawn at L = 0.20 um, and the fast, hot, high-supply case is kept as an own corner and row of the primitives configuration.
@@ -130,7 +130,7 @@ The review of the release 1 cells gave R18, checked by hand on the kit's Magic c
    * - R22
      - minor
      - The shield check took the whole merged met3 touching a capm as the bottom plate, so a met3 strap leaving a tile would need shield along its length. The plate is now the capm grown by the met3 enclosure.
-     - ``tests/test_ring_check.py``: a met3 strap leaving the plate passes, a shield on met2 alone fails, met2 between the plate and the shield fails, and margins of 1.0 um and 0.995 um pass and fail. ``make check-rings`` passes on every built cell.
+     - ``tests/test_ring_check.py``: a met3 strap leaving the plate passes, a shield on met2 alone fails, met2 between the plate and the shield fails, and margins of 1.0 um and 0.995 um pass and fail. ``make check-rings`` passes on every built cell, the regulator among them, whose met3 bar from the tile's bottom plate to the array leaves the plate without a shield under it. ``tests/test_ldo.py`` checks that the bar leaves the plate and that the ring check passes on ``ldo``.
    * - R23
      - serious
      - The regulator's locked limits add the corner ss_cold (ss, 1.62 V, -40 C, res and cap high), at which every regulator row runs. The sizing study sweeps the slow, cold crossing.

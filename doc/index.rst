@@ -40,6 +40,15 @@ decap_tile          6 x 6 MiM units of 20 x 20 um over 48     16370.12     TOP B
                     moscap fingers of 24/8 um
 ==================  ========================================  ===========  ==============================  =================  =======
 
+The regulator is laid out whole from these cells, the comparator and the routed controller, and signed off for DRC, LVS, extraction and area in ``signoff/ldo.toml``. Its area is that of ``signoff run signoff/ldo.toml`` at commit 7f262ec. The rows of its benches come with the benches, and its verdict is SIGNOFF OPEN until they are met.
+
+==================  ========================================  ===========  ==============================  =================  =======
+Cell                Size                                      Area (um2)   Pins                            Configuration      Verdict
+==================  ========================================  ===========  ==============================  =================  =======
+ldo                 power_array, decap_tile, comparator and   27691.04     VIN VSS VREF VREG CLK RST_N     ldo                OPEN
+                    the 57-bit controller
+==================  ========================================  ===========  ==============================  =================  =======
+
 The configurations are ``signoff/primitives.toml`` and ``signoff/comparator.toml``. Both run in CI from a clean clone with ``.ci/run``, which builds every layout and netlist from source first.
 
 2 Datasheets
@@ -51,6 +60,7 @@ The datasheets give each cell's design, parameters, pins, figures at every corne
 - `Comparator datasheet <comparator.rst>`_: the StrongARM comparator, its sizing, Monte Carlo over 500 samples, crossings and planted fault.
 - `Controller datasheet <ldo_ctrl.rst>`_: the thermometer controller of release 2 (``ldo_ctrl``, placed and routed on sky130_fd_sc_hd, SIGNOFF PASS in ``signoff run signoff/ldo_ctrl.toml``).
 - `Power array sizing datasheet <sizing.rst>`_: the study of release 2 that chose the regulator's unit switch, N, the direct switch, the bleed and C, with its DC model, loop model, grid, transistor-level comparison and costs.
+- `Regulator datasheet <ldo.rst>`_: the regulator's design, floorplan, pins and layout sign-off, with its density, planted faults and costs.
 - `Design review table <design_review.rst>`_: the findings of the design reviews and what covers each.
 
 The figure tables of both datasheets are written by ``doc/tables.py`` from signoff's ``values.csv`` and ``report.json`` (``make tables``, and ``make crossings`` for the crossings), and each names the command and commit that made it.
@@ -65,7 +75,4 @@ Row                                    Reason
 =====================================  ==================================================================
 miss:magic_met4_over_capm              the kit's Magic extraction counts met4 over met3 under the capm
 fault:half_width_input                 caught on the comparator, its regulator entry follows in release 2
-fault:open_unit_gate                   caught on switch_array and power_array, its regulator entry follows
-fault:cut_mim_spacing                  caught on the primitives, its regulator entry follows in release 2
-fault:deleted_guard_ring               caught on the primitives, its regulator entry follows in release 2
 =====================================  ==================================================================

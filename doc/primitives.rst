@@ -394,7 +394,7 @@ The figures of ``signoff run signoff/crossings/primitives_crossings.toml`` are l
 
 .. include:: tables/primitives_crossings_figures.rst
 
-Every row holds at every crossing. The power array is extracted with wire and contact resistance here too, and its least current is 1.308 mA at slow_cold. The decoupling tile gives 104.3 to 104.5% of the study's density and a bottom-plate share of at most 2.18% (slow_passives). The bottom-plate share is highest at slow_passives, 2.11% for the 2 x 2 tile and 2.07% for the 4 x 4 tile, where low MiM density meets nominal wiring as at ff_cold (section 5.3). With the met2 shield the 2 x 2 tile gave 5.24% there. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 65 s on 8 cores at commit ecef41b with the crossings configuration's change not yet committed, against 35 s at commit 8dbc9d8 before the power array and the tile.
+Every row holds at every crossing. The power array is extracted with wire and contact resistance here too, and its least current is 1.308 mA at slow_cold. The decoupling tile gives 104.3 to 104.5% of the study's density and a bottom-plate share of at most 2.18% (slow_passives). The bottom-plate share is highest at slow_passives, 2.11% for the 2 x 2 tile and 2.07% for the 4 x 4 tile, where low MiM density meets nominal wiring as at ff_cold (section 5.3). With the met2 shield the 2 x 2 tile gave 5.24% there. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 65 s on 8 cores at commit ecef41b with the crossings configuration's change not yet committed, against 35 s at commit 8dbc9d8 before the power array and the tile. It ran again in 57 s at commit 7f262ec, after the tile's top plates were joined by links in place of one plane, and every figure agreed with the earlier run within one unit of the table's last digit.
 
 12 power_array
 ==============
@@ -483,7 +483,7 @@ The new runs cost little. One ``array`` run takes about 1 s and one ``tile`` run
 13.1 Design
 -----------
 
-The decoupling tile holds the regulator's C in one shielded stack. MiM units of sky130_fd_pr__cap_mim_m3_1 share one met3 bottom plate and one met4 top plate. Under the plate lies a closed met1 shield, and under the shield lie nfet_01v8 moscaps whose source, drain and body take VSS from the shield through their diffusion contacts. The moscap gates (GATE) are gathered on li1 under the shield and leave it beyond its top edge, where they go up to met2. The tile is the ``mim_tile`` of section 5 with moscaps under its shield, and it keeps that cell's plates apart: the regulator joins BOT and GATE to VREG and TOP to VSS. The bottom plate on VREG sits between two VSS planes, the shield below and the top plate above, and its capacitance to the shield adds to the decoupling.
+The decoupling tile holds the regulator's C in one shielded stack. MiM units of sky130_fd_pr__cap_mim_m3_1 share one met3 bottom plate, and their met4 top plates are joined by 4 um links across the gaps between units. A single met4 plane over the gaps would add 985 um2 of met4 and hold the regulator's met4 density above the kit's upper bound of 60%. Under the plate lies a closed met1 shield, and under the shield lie nfet_01v8 moscaps whose source, drain and body take VSS from the shield through their diffusion contacts. The moscap gates (GATE) are gathered on li1 under the shield and leave it beyond its top edge, where they go up to met2. The tile is the ``mim_tile`` of section 5 with moscaps under its shield, and it keeps that cell's plates apart: the regulator joins BOT and GATE to VREG and TOP to VSS. The bottom plate on VREG sits between two VSS planes, the shield below and the top plate above, and its capacitance to the shield adds to the decoupling.
 
 The sizes come from the sizing study's choice (``tahlib/sizing/choice.json``): 20 x 20 um MiM units, and four 8 x 8 um moscaps for each unit. The moscaps are drawn as few large devices. Under each column of MiM units they become two fingers of L 8 um, and up the tile those fingers are cut into rows of 24 um, with a p-tap row between rows, because every n-diffusion must lie within 15 um of a tap (LU.2). The 6 x 6 tile therefore holds 4 rows of 12 fingers, W 24 um and L 8 um, whose total W (1152 um) and gate area (9216 um2) equal those of the study's 144 moscaps. Each row's gate bar is 1 um of li1 across the row, and two li1 spines 2 um wide join the bars at both ends and rise past the shield. A p-tap ring encloses all the moscaps. Its sides lie under the shield, whose met1 joins the ring's, and its top side lies beyond the gate strap.
 
@@ -508,7 +508,7 @@ The pins are listed below.
 ======  =====  ==================================================
 Pin     Layer  Function
 ======  =====  ==================================================
-TOP     met4   top plates
+TOP     met4   top plates, labelled on the upper right unit
 BOT     met3   bottom plate, labelled along its top edge
 GATE    met2   moscap gates, on the strap beyond the shield
 VSS     met1   shield, p-tap ring and rows, moscap source and drain
@@ -521,23 +521,23 @@ The 6 x 6 tile measures 127.28 um by 128.615 um, and the sign-off run reports ``
 
 The ``tile`` bench (``benches/primitives/tile.sp``, written by ``benches/primitives/tile.py`` from the tile's layout and the choice) drives BOT and GATE together at 1.2 V with 1 MHz and holds TOP and VSS at AC ground. It prints the capacitance ``c_ff``, its density over the tile's bounding box, and the study's density at the same corner, which the deck computes from one MiM unit and four 8 x 8 um moscaps at the study's pitch of 21.5 um. The row ``tile_density`` holds the ratio at 100% or more. A second AC run drives BOT alone, so that the VSS source carries the bottom plate's capacitance to the shield (``cbottom_ff``) and the TOP source the MiM's (``cmim_ff``). The row ``tile_bottom_parasitic`` holds their ratio within 5%. signoff notes that the deck holds five kit devices in no layout, which are the study's reference.
 
-The figures of ``signoff sim signoff/primitives.toml tile`` at commit 43af0c6 are listed below. They equal those of the sign-off run.
+The figures of the sign-off run ``signoff run signoff/primitives.toml`` with the linked top plates, at commit 7f262ec, are listed below.
 
 ===========  ==========  =============  ==============  ===========  ==========  ============
 Corner       c_ff        density        study density   density_pct  cmim_ff     cbottom_pct
 ===========  ==========  =============  ==============  ===========  ==========  ============
-tt           103070      6.296 fF/um2   6.031 fF/um2    104.40       30552       1.94
-ss_hot       106130      6.483 fF/um2   6.215 fF/um2    104.32       34222       1.73
-ss_cold      107160      6.546 fF/um2   6.276 fF/um2    104.30       34222       1.73
-ff_cold      100180      6.120 fF/um2   5.857 fF/um2    104.48       27091       2.18
-ff_hot_high  106320      6.495 fF/um2   6.226 fF/um2    104.31       34222       1.73
+tt           103080      6.297 fF/um2   6.030 fF/um2    104.42       30566       1.93
+ss_hot       106150      6.484 fF/um2   6.215 fF/um2    104.34       34236       1.73
+ss_cold      107170      6.547 fF/um2   6.276 fF/um2    104.31       34236       1.73
+ff_cold      100200      6.121 fF/um2   5.857 fF/um2    104.50       27106       2.18
+ff_hot_high  106330      6.495 fF/um2   6.226 fF/um2    104.33       34236       1.73
 ===========  ==========  =============  ==============  ===========  ==========  ============
 
-The hand calculation at tt uses the kit's densities. The MiM model gives CA (W + dW)(L + dW) with CA = 2.0 fF/um2 and dW = 0.15 um, 812.0 fF a unit and 29.23 pF for 36. The moscap's oxide is 4.148 nm thick (``showmod`` of nfet_01v8 at tt), so Cox = 3.9 e0 / TOXE = 8.325 fF/um2, and 9216 um2 of gate with 0.245 fF/um of overlap on each side of 1152 um of W gives 77.29 pF. With the extracted wiring from BOT and GATE to VSS (0.59 and 0.80 pF) the hand figure is 107.9 pF, or 6.59 fF/um2, 4.7% above the bench. An ngspice AC run of one 24/8 um finger at 1.2 V gives 1481.7 fF, 92% of its Cox W L, because inversion charge and poly depletion sit in series with the oxide. With that figure the sum of parts is 29.23 + 71.12 + 0.59 + 0.80 + 1.32 = 103.06 pF against the bench's 103.07 pF.
+The hand calculation at tt uses the kit's densities. The MiM model gives CA (W + dW)(L + dW) with CA = 2.0 fF/um2 and dW = 0.15 um, 812.0 fF a unit and 29.23 pF for 36. The moscap's oxide is 4.148 nm thick (``showmod`` of nfet_01v8 at tt), so Cox = 3.9 e0 / TOXE = 8.325 fF/um2, and 9216 um2 of gate with 0.245 fF/um of overlap on each side of 1152 um of W gives 77.29 pF. With the extracted wiring from BOT and GATE to VSS (0.59 and 0.80 pF) the hand figure is 107.9 pF, or 6.59 fF/um2, 4.7% above the bench. An ngspice AC run of one 24/8 um finger at 1.2 V gives 1481.7 fF, 92% of its Cox W L, because inversion charge and poly depletion sit in series with the oxide. With that figure the sum of parts is 29.23 + 71.12 + 0.59 + 0.80 + 1.34 = 103.08 pF against the bench's 103.08 pF.
 
-The last term is the 1.32 pF of met4 over met3 that Magic counts between the plates under the capm (``miss:magic_met4_over_capm``). It is counted twice, so it raises the density by 1.3%. Without it the tile would give 103.1% of the study's density at tt, still above the row.
+The last term is the 1.34 pF of met4 over met3 that Magic counts between the plates under the capm (``miss:magic_met4_over_capm``). It is counted twice, so it raises the density by 1.3%. Without it the tile would give 103.1% of the study's density at tt, still above the row.
 
-The bottom plate measures 125.28 um square, 15695 um2. At the extraction's 34.54 aF/um2 of met3 over met1 its area alone gives 542 fF, and the extracted 591 fF adds its edge, 2.02% of the MiM's 29.23 pF by hand against 1.94% on the bench, whose divisor also holds the 1.32 pF counted twice. The extraction is made once at nominal, so ``cbottom_ff`` is the same at every corner while the MiM follows its cap corner, and ff_cold (cap low) gives the largest share, as for ``mim_tile`` (section 5.3).
+The bottom plate measures 125.28 um square, 15695 um2. At the extraction's 34.54 aF/um2 of met3 over met1 its area alone gives 542 fF, and the extracted 591 fF adds its edge, 2.02% of the MiM's 29.23 pF by hand against 1.93% on the bench, whose divisor also holds the 1.34 pF counted twice. The extraction is made once at nominal, so ``cbottom_ff`` is the same at every corner while the MiM follows its cap corner, and ff_cold (cap low) gives the largest share, as for ``mim_tile`` (section 5.3).
 
 13.3 Checks
 -----------

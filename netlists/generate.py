@@ -143,6 +143,42 @@ def power_array(p):
     return "unit switches with moscaps, direct switches and the bleed", lines
 
 
+def ldo(p):
+    from tahlib.cells.ldo import ROUTED
+    from tahlib.flow import netlist
+
+    subckts = []
+    for name in ("comparator", "power_array", "decap_tile"):
+        title, lines = WRITERS[name](params(name))
+        subckts += [f"* {title}"] + lines + [".ends", ""]
+
+    # the controller as the flow routed it, every kit cell at transistor level
+    routed = os.path.relpath(ROUTED.with_suffix(".v"), os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+    controller = netlist.convert(routed)
+    subckts += [line for line in controller.text.splitlines() if not line.lower().startswith(".include")] + [""]
+
+    array = module("power_array").ports(params("power_array"))
+    drives = [f"ctrl_{name[4:]}" if name.startswith("CTRL") else f"dir_n_{name[5:]}" for name in array[:-3]]
+    lines = [".subckt ldo VIN VSS VREF VREG CLK RST_N"]
+    lines.append(wrap(["XCTRL", "CLK", "RST_N", "CMP", *drives, "VIN", "VSS", "ldo_ctrl"]))
+    lines.append(wrap(["XARRAY", *drives, "VIN", "VREG", "VSS", "power_array"]))
+    lines.append("XCMP CLK VREG VREF CMP VIN VSS comparator")
+    lines.append("XTILE VSS VREG VREG VSS decap_tile")
+    return "comparator, power array, decoupling tile and routed controller", subckts + lines
+
+
+def wrap(words, width=100):
+    """A SPICE line continued with '+' past width characters."""
+    lines, line = [], words[0]
+    for word in words[1:]:
+        if len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = "+ " + word
+        else:
+            line += " " + word
+    return "\n".join(lines + [line])
+
+
 WRITERS = {
     "unit_switch":  unit_switch,
     "switch_array": switch_array,
@@ -154,6 +190,7 @@ WRITERS = {
     "comparator":   comparator,
     "power_array":  power_array,
     "decap_tile":   decap_tile,
+    "ldo":          ldo,
 }
 
 
@@ -165,6 +202,9 @@ def text(name):
     if name != base:
         title += f", second size ({', '.join(f'{key} {value}' for key, value in SIZES[name][1].items())})"
     header = HEADER.format(name=name, module=base, title=title)
+    if name == "ldo":
+        header = header.replace("from the parameter table in\n* tahlib/cells/ldo.py;",
+                                "from the parameter tables of the\n* comparator, power_array and decap_tile and from the controller's routed\n* netlist;").replace("after changing either", "after changing any of them")
     if hasattr(module(name), "default_params"):
         header = header.replace(f"tahlib/cells/{base}.py;", f"tahlib/cells/{base}.py\n* and tahlib/sizing/choice.json;")
     return header + "\n".join(lines + [".ends", ""])

@@ -80,9 +80,10 @@ CUTS = {
     ("met1", "met2"): ("via", "via_size", "via_space", "met1_via_enclosure_end", "met2_via_enclosure_end"),
     ("met2", "met3"): ("via2", "via2_size", "via2_space", "met2_via2_enclosure_end", "met3_via2_enclosure"),
     ("met3", "met4"): ("via3", "via3_size", "via3_space", "met3_via3_enclosure_end", "met4_via3_enclosure"),
+    ("met4", "met5"): ("via4", "via4_size", "via4_space", "met4_via4_enclosure", "met5_via4_enclosure"),
 }
 
-STACK = ("li", "met1", "met2", "met3", "met4")
+STACK = ("li", "met1", "met2", "met3", "met4", "met5")
 
 
 def fit(low, high, size, space):

@@ -62,13 +62,17 @@ LAYERS = {
     "met4":       (71, 20),
     "met4_pin":   (71, 16),
     "met4_lbl":   (71, 5),
+    "via4":       (71, 44),
+    "met5":       (72, 20),
+    "met5_pin":   (72, 16),
+    "met5_lbl":   (72, 5),
     "capm":       (89, 44),
     "urpm":       (79, 20),
     "polyres":    (66, 13),
     "prbndry":    (235, 4),
 }
 
-METALS = ("li", "met1", "met2", "met3", "met4")
+METALS = ("li", "met1", "met2", "met3", "met4", "met5")
 
 # ------------------------------------------------------------------------------
 # Rules (um)
@@ -156,6 +160,14 @@ RULES = {
     "met4_width":          0.30,   # m4.1
     "met4_space":          0.30,   # m4.2
     "met4_via3_enclosure": 0.065,  # m4.3
+
+    # via4 and met5
+    "via4_size":           0.80,   # via4.1
+    "via4_space":          0.80,   # via4.2
+    "met4_via4_enclosure": 0.19,   # via4.4
+    "met5_width":          1.60,   # m5.1
+    "met5_space":          1.60,   # m5.2
+    "met5_via4_enclosure": 0.31,   # m5.3
 
     # capm (MiM capacitor)
     "capm_width":          1.0,    # capm.1

@@ -16,7 +16,7 @@ import generate  # noqa: E402
 
 def labels(canvas):
     found = {}
-    for name in ("met1_lbl", "met2_lbl", "met3_lbl", "met4_lbl"):
+    for name in ("met1_lbl", "met2_lbl", "met3_lbl", "met4_lbl", "met5_lbl"):
         layer = canvas.index(name)
         for shape in canvas.cell.shapes(layer).each():
             if shape.is_text():

@@ -170,9 +170,11 @@ def test_pins_in_order_at_the_gate_pitch(tmp_path, size, direct):
     assert code == 0, error
 
     names = [f"ctrl[{bit}]" for bit in range(size)] + [f"dir_n[{bit}]" for bit in range(direct)]
-    assert [name for name, *_ in placed] == names
+    assert [name for name, *_ in placed] == names + ["cmp", "clk", "rst_n"]
     assert {(layer, y) for _, layer, _, y in placed} == {("met2", 0.5)}
-    x = [x for *_, x, _ in placed]
+    x = [x for *_, x, _ in placed[:len(names)]]
+    others = [x for *_, x, _ in placed[len(names):]]
+    assert [other - x[-1] for other in others] == [pytest.approx(2.76), pytest.approx(4.6), pytest.approx(6.44)]
     assert all(b - a == pytest.approx(0.92) for a, b in zip(x, x[1:]))
     assert ((x[0] - 0.23) / 0.46) == pytest.approx(round((x[0] - 0.23) / 0.46))
     assert x[0] >= 19.55 - 1e-9 and width - x[-1] >= 19.55 - 1e-9
@@ -186,6 +188,6 @@ def test_pins_that_do_not_fit_fail(tmp_path):
 
     # the narrowest die that keeps 34 pins on the track grid 19.55 um from both edges
     code, placed, error = pins(tmp_path, 32, 2, "0 0 69.46 60")
-    assert code == 0 and len(placed) == 34, error
+    assert code == 0 and len(placed) == 37, error
     code, placed, error = pins(tmp_path, 32, 2, "0 0 69.45 60")
     assert code != 0 and not placed

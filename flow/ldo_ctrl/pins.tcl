@@ -30,5 +30,10 @@ foreach name $names {
   incr index
 }
 
-# clock, reset and comparator on the top edge
-set_io_pin_constraint -pin_names {clk rst_n cmp} -region top:*
+# comparator, clock and reset on the same edge, inside the row's margin and
+# just past its end, where the regulator's comparator sits
+set last [expr {$first + $span}]
+foreach {name pitches} {cmp 3 clk 5 rst_n 7} {
+  place_pin -pin_name $name -layer met2 -location [list [format %.3f [expr {$last + $pitches * $pitch}]] 0.5] \
+    -pin_size {0.14 1.0} -force_to_die_boundary
+}

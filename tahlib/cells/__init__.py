@@ -4,7 +4,7 @@
 import importlib
 
 MODULES = ("unit_switch", "switch_array", "ptap_ring", "nwell_ring", "cc_pair", "mirror", "mim_tile", "comparator",
-           "power_array", "decap_tile")
+           "power_array", "decap_tile", "ldo")
 
 # second sizes, each a cell of its own name drawn by its first size's module
 SIZES = {

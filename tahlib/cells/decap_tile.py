@@ -30,6 +30,8 @@ SPINE = 2.00              # li1 spine up each side, joining the gate bars
 SPINE_GAP = 0.40          # diffusion and tap rows to a spine
 PAD = 0.32                # met1 and met2 over a spine's top, a via1 landing
 WIDE_SPACE = 0.28         # m1.3b, met1 wider than 3 um to other met1
+LINK = 4.00               # met4 link between neighbouring top plates
+LINK_OVERLAP = 0.50
 
 
 def default_params(path=choice.CHOICE):
@@ -164,7 +166,21 @@ def draw(canvas, params, x=0.0, y=0.0):
     span = bound(unit.capm for unit in units)
     plate = canvas.rect("met3", span.grow(enclosure))
     shield = canvas.rect("met1", plate.grow(p["margin"]))
-    top = canvas.rect("met4", span)
+
+    # top plates joined across the gaps by links, rather than one met4 plane,
+    # which would hold the regulator's met4 density above the kit's 60%
+    for unit in units:
+        right = next((other for other in units if abs(other.capm.x0 - unit.capm.x1 - p["mim_space"]) < 1e-6
+                      and abs(other.capm.y0 - unit.capm.y0) < 1e-6), None)
+        above = next((other for other in units if abs(other.capm.y0 - unit.capm.y1 - p["mim_space"]) < 1e-6
+                      and abs(other.capm.x0 - unit.capm.x0) < 1e-6), None)
+        if right:
+            canvas.box("met4", unit.capm.x1 - LINK_OVERLAP, snap(unit.capm.cy - LINK / 2),
+                       right.capm.x0 + LINK_OVERLAP, snap(unit.capm.cy + LINK / 2))
+        if above:
+            canvas.box("met4", snap(unit.capm.cx - LINK / 2), unit.capm.y1 - LINK_OVERLAP,
+                       snap(unit.capm.cx + LINK / 2), above.capm.y0 + LINK_OVERLAP)
+    top = units[-1].top
 
     # moscaps under the shield, gates out past its top edge on li1
     pad_y = snap(shield.y1 + WIDE_SPACE)
