@@ -40,7 +40,7 @@ decap_tile          6 x 6 MiM units of 20 x 20 um over 48     16370.12     TOP B
                     moscap fingers of 24/8 um
 ==================  ========================================  ===========  ==============================  =================  =======
 
-The regulator is laid out whole from these cells, the comparator and the routed controller, and signed off for DRC, LVS, extraction and area in ``signoff/ldo.toml``. Its area is that of ``signoff run signoff/ldo.toml`` at commit 7f262ec. The rows of its benches come with the benches, and its verdict is SIGNOFF OPEN until they are met.
+The regulator is laid out whole from these cells, the comparator and the routed controller, and signed off for DRC, LVS, extraction and area in ``signoff/ldo.toml``. Its area is that of ``signoff run signoff/ldo.toml`` at commit 17e2b47. The rows of its benches come with the benches, and its verdict is SIGNOFF OPEN until they are met.
 
 ==================  ========================================  ===========  ==============================  =================  =======
 Cell                Size                                      Area (um2)   Pins                            Configuration      Verdict

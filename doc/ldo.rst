@@ -30,7 +30,7 @@ ldo_ctrl    57-bit thermometer controller on sky130_fd_sc_hd cells,      control
 
 The tile lies at the bottom of the block and sets its width. Above it, the power array is placed mirrored, so that its gate pins face up, with the comparator to its right. The comparator's VIN row is level with the array's VIN strap, and its VREG input is taken from the end of the array's VREG strap in the 3 um gap between the two. Three met3 tracks above the comparator carry CMP, CLK and RST_N. The controller is placed on top, centred on the tile, with its ctrl, dir_n, cmp, clk and rst_n pins on its bottom edge. ``flow/ldo_ctrl/pins.tcl`` puts the gate pins at the array's pitch of 0.92 um, so each of the 58 gate drives is one straight met2 wire about 16 um long from a controller pin down to the array pin below it.
 
-Each part's outline is set beside its budget below. The outlines are those of the parts' own sign-off runs, and the block's is that of ``signoff run signoff/ldo.toml`` at commit 7f262ec.
+Each part's outline is set beside its budget below. The outlines are those of the parts' own sign-off runs, and the block's is that of ``signoff run signoff/ldo.toml`` at commit 17e2b47.
 
 =================  ===========  ===================  ==============  ==================================
 Part               Budget (um2) Outline (um)         Drawn (um2)     Note
@@ -79,7 +79,7 @@ RST_N   met3   input      asynchronous reset, active low, right edge
 3.1 Layout
 ----------
 
-The results of ``signoff run signoff/ldo.toml`` at commit 7f262ec are listed below.
+The results of ``signoff run signoff/ldo.toml`` at commit 17e2b47 are listed below.
 
 =========  =========  ==============================================================================
 Check      Result     Figures
@@ -98,7 +98,7 @@ spec       open       the rows of the regulator's benches have no benches yet, a
 3.2 Density
 -----------
 
-The block is a finished tile, so its configuration sets ``density = true``. The kit's density deck holds only upper bounds: the clear area of li1 and met1 to met4 must be at least 40% of the block's outline, and that of met5 at least 24%. Fill can therefore only make a density worse. The densities of ``signoff run signoff/ldo.toml`` at commit 7f262ec, from the density deck's log, are listed below.
+The block is a finished tile, so its configuration sets ``density = true``. The kit's density deck holds only upper bounds: the clear area of li1 and met1 to met4 must be at least 40% of the block's outline, and that of met5 at least 24%. Fill can therefore only make a density worse. The densities of ``signoff run signoff/ldo.toml`` at commit 17e2b47, from the density deck's log, are listed below.
 
 =======  ========  ==========  ======
 Layer    Density   Upper bound Result
@@ -118,7 +118,7 @@ The met3 and met4 densities are close to their bound. met3 is almost all the til
 3.3 Planted faults
 ------------------
 
-Each fault is a patch that signoff plants in a copy of the project before it builds the copy again. The four faults of the layout are listed below with what caught each in ``signoff run signoff/ldo.toml`` at commit 7f262ec.
+Each fault is a patch that signoff plants in a copy of the project before it builds the copy again. The four faults of the layout are listed below with what caught each in ``signoff run signoff/ldo.toml`` at commit 17e2b47.
 
 ==================  ===============================================================  ===================================================
 Fault               Patch                                                            Caught by
@@ -143,14 +143,14 @@ The costs of the layout checks in ``signoff run signoff/ldo.toml`` on this machi
 =====================================================  ==========
 Step                                                   Time
 =====================================================  ==========
-drc (KLayout deck, Magic, density)                     14 s
+drc (KLayout deck, Magic, density)                     15 s
 lvs (Magic extraction, netgen)                         10 s
 pex                                                    10 s
-four planted faults, side by side                      37 s
-whole run                                              58 s
+four planted faults, side by side                      23 s
+whole run                                              38 s
 =====================================================  ==========
 
-The times above are those of a run at commit 7f262ec with the machine otherwise idle. In CI the four configurations run side by side, and there the regulator's drc took 44 s, lvs and pex 31 s and the faults 53 s. ``.ci/run`` passed on a clean clone of commit 7f262ec, with ``../shared`` beside it and an empty HOME, in 528 s of CI wall time (785 tests, SIGNOFF PASS for primitives, comparator and ldo_ctrl, SIGNOFF OPEN for ldo with only its listed items open), against 524 s at commit 2c2a027 before the regulator.
+The times above are those of a run at commit 17e2b47 with the machine otherwise idle. In CI the four configurations run side by side, and there the regulator's drc took 52 s, lvs 33 s, pex 34 s and the faults 52 s. ``.ci/run`` passed on a clean clone of commit 17e2b47, with ``../shared`` beside it and an empty HOME, in 622 s of CI wall time (785 tests, SIGNOFF PASS for primitives, comparator and ldo_ctrl, SIGNOFF OPEN for ldo with only its listed items open). Three regulator bench runs and two loop model runs shared the machine during that run, so the time is longer than that of an idle machine.
 
 4.2 One regulator cycle
 -----------------------

@@ -394,7 +394,7 @@ The figures of ``signoff run signoff/crossings/primitives_crossings.toml`` are l
 
 .. include:: tables/primitives_crossings_figures.rst
 
-Every row holds at every crossing. The power array is extracted with wire and contact resistance here too, and its least current is 1.308 mA at slow_cold. The decoupling tile gives 104.3 to 104.5% of the study's density and a bottom-plate share of at most 2.18% (slow_passives). The bottom-plate share is highest at slow_passives, 2.11% for the 2 x 2 tile and 2.07% for the 4 x 4 tile, where low MiM density meets nominal wiring as at ff_cold (section 5.3). With the met2 shield the 2 x 2 tile gave 5.24% there. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 65 s on 8 cores at commit ecef41b with the crossings configuration's change not yet committed, against 35 s at commit 8dbc9d8 before the power array and the tile. It ran again in 57 s at commit 7f262ec, after the tile's top plates were joined by links in place of one plane, and every figure agreed with the earlier run within one unit of the table's last digit.
+Every row holds at every crossing. The power array is extracted with wire and contact resistance here too, and its least current is 1.308 mA at slow_cold. The decoupling tile gives 104.3 to 104.5% of the study's density and a bottom-plate share of at most 2.18% (slow_passives). The bottom-plate share is highest at slow_passives, 2.11% for the 2 x 2 tile and 2.07% for the 4 x 4 tile, where low MiM density meets nominal wiring as at ff_cold (section 5.3). With the met2 shield the 2 x 2 tile gave 5.24% there. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 65 s on 8 cores at commit ecef41b with the crossings configuration's change not yet committed, against 35 s at commit 8dbc9d8 before the power array and the tile. It ran again at commit 17e2b47, after the tile's top plates were joined by links in place of one plane, and every figure agreed with the earlier run within one unit of the table's last digit.
 
 12 power_array
 ==============
@@ -521,7 +521,7 @@ The 6 x 6 tile measures 127.28 um by 128.615 um, and the sign-off run reports ``
 
 The ``tile`` bench (``benches/primitives/tile.sp``, written by ``benches/primitives/tile.py`` from the tile's layout and the choice) drives BOT and GATE together at 1.2 V with 1 MHz and holds TOP and VSS at AC ground. It prints the capacitance ``c_ff``, its density over the tile's bounding box, and the study's density at the same corner, which the deck computes from one MiM unit and four 8 x 8 um moscaps at the study's pitch of 21.5 um. The row ``tile_density`` holds the ratio at 100% or more. A second AC run drives BOT alone, so that the VSS source carries the bottom plate's capacitance to the shield (``cbottom_ff``) and the TOP source the MiM's (``cmim_ff``). The row ``tile_bottom_parasitic`` holds their ratio within 5%. signoff notes that the deck holds five kit devices in no layout, which are the study's reference.
 
-The figures of the sign-off run ``signoff run signoff/primitives.toml`` with the linked top plates, at commit 7f262ec, are listed below.
+The figures of the sign-off run ``signoff run signoff/primitives.toml`` with the linked top plates, at commit 17e2b47, are listed below.
 
 ===========  ==========  =============  ==============  ===========  ==========  ============
 Corner       c_ff        density        study density   density_pct  cmim_ff     cbottom_pct
