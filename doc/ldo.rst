@@ -10,7 +10,7 @@ The regulator ``ldo`` is a clocked digital LDO in the cell-based style of the Op
 1.1 Blocks
 ----------
 
-On each rising edge of CLK the comparator compares VREG, sensed at the power array's VREG strap, with VREF, and holds its decision CMP for the cycle. CMP is high when VREG is above VREF. Half a cycle later, on the falling edge, the controller shifts the thermometer word ctrl one place: a one (one switch more off) when CMP is high, a zero (one switch more on) when CMP is low. ctrl drives the gates of the 57 unit switches of the power array, active low, and a buffered copy of CMP drives the direct switch (dir_n), which conducts within the cycle whenever VREG is low. RST_N resets the word to all ones, every switch off. The array carries the load current from VIN to VREG. The decoupling tile holds VREG between decisions, and the bleed resistor in the array sinks at least ten times the switches' off-state leakage, so that VREG comes down when the load is removed.
+On each rising edge of CLK the comparator compares VREG, sensed at the power array's VREG strap, with VREF, and holds its decision CMP for the cycle. CMP is high when VREG is above VREF. Half a cycle later, on the falling edge, the controller moves the thermometer word ctrl by one switch: one switch more off when CMP is high, one more on when CMP is low. It holds the word as a count of the switches on and decodes ctrl from it (controller datasheet, section 1). ctrl drives the gates of the 57 unit switches of the power array, active low, and a buffered copy of CMP drives the direct switch (dir_n), which conducts within the cycle whenever VREG is low. RST_N resets the word to all ones, every switch off. The array carries the load current from VIN to VREG. The decoupling tile holds VREG between decisions, and the bleed resistor in the array sinks at least ten times the switches' off-state leakage, so that VREG comes down when the load is removed.
 
 The parts and their sources are listed below.
 
@@ -22,7 +22,7 @@ power_array 57 units of pfet_01v8 0.42/0.18 um with moscaps, one direct  primiti
             switch, res_xhigh_po_0p35 bleed of L 25 um
 decap_tile  36 MiM units of 20 x 20 um over 48 moscap fingers of 24/8 um primitives datasheet, section 13
 ldo_ctrl    57-bit thermometer controller on sky130_fd_sc_hd cells,      controller datasheet
-            3863 transistors in 251 cells
+            a 6-bit count and its decoder, 1286 transistors in 197 cells
 ==========  ===========================================================  =================================
 
 1.2 Floorplan
@@ -37,13 +37,13 @@ Part               Budget (um2) Outline (um)         Drawn (um2)     Note
 =================  ===========  ===================  ==============  ==================================
 decoupling tile    18000        127.28 x 128.615     16370           one 6 x 6 tile
 power array        1500         72.17 x 15.25        1101            N = 57, not near 32
-controller         4000         119.68 x 60 (die)    7181            N = 57, flow's die at 65% use
+controller         4000         119.68 x 60 (die)    7181            N = 57, flow's die at 21% use
 comparator         1200         13.67 x 31.12        425
 wiring and rings   3300                              2614            the rest of the block's outline
 block              30000        127.28 x 217.56      27691           area row, at most 30000
 =================  ===========  ===================  ==============  ==================================
 
-The controller is 3181 um2 over its budget, because the study chose N = 57 where the budget assumed about 32, and the flow's die grows by four and a half sites a pin. The tile and the comparator are smaller than their budgets, so the block stays 2309 um2 inside the area row. The top 5.36 um of the controller's die hold no shapes and lie outside the block's outline.
+The controller is 3181 um2 over its budget, because the study chose N = 57 where the budget assumed about 32, and the flow's die grows by four and a half sites a pin. The die was sized for the shift register that the controller first was, and is kept for the counter, which fills 21% of it, because the pin row with its margins alone needs 98 um of the die's 119.68 um width. The tile and the comparator are smaller than their budgets, so the block stays 2309 um2 inside the area row. The top 5.36 um of the controller's die hold no shapes and lie outside the block's outline.
 
 1.3 Supplies
 ------------

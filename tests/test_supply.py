@@ -239,10 +239,29 @@ def test_power_report():
     assert set(found) == {"propagated_ua", "pattern_ua"}
     assert 0 < float(found["pattern_ua"]) < float(found["propagated_ua"])
     n, _ = supply.read_params()
-    assert f"toggling: ctrl[{n // 2 - 1}]$_DFF_NN1_/Q" in output
+    toggling = next(line for line in output.splitlines() if line.startswith("toggling: "))
+    toggled = (n // 2 - 1) ^ (n // 2)
+    for bit in range(n.bit_length()):
+        assert (f"units[{bit}]" in toggling) == bool(toggled >> bit & 1), toggling
 
 
 def test_power_report_without_results_fails(tmp_path):
     code, found, output = power(LDO_CTRL_RESULTS=str(tmp_path))
     assert code != 0 and not found
     assert "6_final.odb is missing" in output
+
+
+def test_command_runs_only_the_named_condition(tmp_path, monkeypatch):
+    asked = {}
+
+    def fake(conditions, workers):
+        asked["names"] = [condition.name for condition in conditions]
+        raise supply.SupplyError("stop here")
+    monkeypatch.setattr(supply, "measure", fake)
+    assert supply.main(["--condition", "tt_27C_1.80V_nom", "--output", str(tmp_path / "s.json")]) == 1
+    assert asked["names"] == ["tt_27C_1.80V_nom"]
+
+
+def test_command_refuses_an_unknown_condition(tmp_path):
+    with pytest.raises(SystemExit):
+        supply.main(["--condition", "nokit_27C_1.80V_nom", "--output", str(tmp_path / "s.json")])

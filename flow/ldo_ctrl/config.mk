@@ -56,6 +56,11 @@ export CORNERS                = slow fast
 export SLOW_LIB_FILES         = $(LDO_CTRL_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES         = $(LDO_CTRL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN      = 0.1
+# Each output drives one switch gate next to its pin, so the port buffers
+# are buf_1 and the clock tree is built of clkbuf_4: both keep the
+# transistor count, and the cost of a regulator run, down.
+export BUFFER_PORTS_ARGS      = -buffer_cell sky130_fd_sc_hd__buf_1
+export CTS_BUF_LIST           = sky130_fd_sc_hd__clkbuf_4
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(LDO_CTRL_FLOW)/post_cts.tcl
 

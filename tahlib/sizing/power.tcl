@@ -39,28 +39,28 @@ proc total_ua {label} {
   puts [format "%s = %.4f" $label [expr {$total / $::vin * 1e6}]]
 }
 
-proc drivers {nets} {
-  get_pins -of_objects $nets -filter "direction == output"
-}
-
 # activity as OpenSTA propagates it
 total_ua propagated_ua
 
 # Activity of the pattern.  The word alternates between N/2 - 1 and N/2 units
-# on, so bit N/2 - 1 and the mux in front of it toggle every cycle while every
-# other register and logic output holds.
-set logic [get_cells -filter "ref_name =~ *__df*"]
-foreach kind {mux2 and2 or2} {
-  set logic [concat $logic [get_cells -filter "ref_name =~ *__${kind}_*"]]
+# on, so the bits of the count that differ between the two toggle every cycle
+# while every other register holds.  The decoder's activity is propagated
+# from the registers and cmp.
+set half    [expr {[llength [get_ports ctrl*]] / 2}]
+set toggled [expr {($half - 1) ^ $half}]
+set names   {}
+foreach register [get_cells -filter "ref_name =~ *__df*"] {
+  set q [get_pins -of_objects $register -filter "direction == output"]
+  if {[regexp {^units\[(\d+)\]} [get_full_name $register] -> bit] && (($toggled >> $bit) & 1)} {
+    set_power_activity -pins $q -activity 1.0 -duty 0.5
+    lappend names [get_full_name $register]
+  } else {
+    set_power_activity -pins $q -density 1e-12 -duty 0.5
+  }
 }
-foreach pin [get_pins -of_objects $logic -filter "direction == output"] {
-  set_power_activity -pins $pin -density 1e-12 -duty 0.5
+if {![llength $names]} {
+  puts stderr "power: no register of the count toggles"
+  exit 1
 }
-set bit      [expr {[llength [get_ports ctrl*]] / 2 - 1}]
-set buffer   [get_cells -of_objects [drivers [get_nets "ctrl\[$bit\]"]]]
-set q        [drivers [get_nets -of_objects [get_pins -of_objects $buffer -filter "direction == input"]]]
-set register [get_cells -of_objects $q]
-set d        [drivers [get_nets -of_objects [get_pins -of_objects $register -filter "lib_pin_name == D"]]]
-puts "toggling: [get_full_name $q] [get_full_name $d]"
-set_power_activity -pins [concat $q $d] -activity 1.0 -duty 0.5
+puts "toggling: [join [lsort $names]]"
 total_ua pattern_ua

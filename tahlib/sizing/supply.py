@@ -328,11 +328,20 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=int(os.environ.get("SIZING_WORKERS", 2)),
                         help="ngspice runs at once (default 2)")
     parser.add_argument("--output", default=str(OUTPUT), help="JSON file to write")
+    parser.add_argument("--condition", action="append", default=None,
+                        help="run only this condition (such as tt_27C_1.80V_nom); repeatable")
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be 1 or more")
+    conditions = CONDITIONS
+    if args.condition:
+        names = {condition.name for condition in CONDITIONS}
+        unknown = sorted(set(args.condition) - names)
+        if unknown:
+            parser.error(f"no condition named {', '.join(unknown)}")
+        conditions = tuple(condition for condition in CONDITIONS if condition.name in args.condition)
     try:
-        contents = measure(workers=args.workers)
+        contents = measure(conditions=conditions, workers=args.workers)
     except (SupplyError, ValueError) as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
