@@ -265,3 +265,32 @@ def test_command_runs_only_the_named_condition(tmp_path, monkeypatch):
 def test_command_refuses_an_unknown_condition(tmp_path):
     with pytest.raises(SystemExit):
         supply.main(["--condition", "nokit_27C_1.80V_nom", "--output", str(tmp_path / "s.json")])
+
+
+def test_command_passes_the_units_of_its_pattern(tmp_path, monkeypatch):
+    asked = {}
+
+    def fake(conditions, workers, pattern=None):
+        asked["pattern"] = pattern
+        raise supply.SupplyError("stop here")
+    monkeypatch.setattr(supply, "measure", fake)
+    assert supply.main(["--condition", "tt_27C_1.80V_nom", "--units", "1", "--output", str(tmp_path / "s.json")]) == 1
+    assert asked["pattern"] == supply.Pattern(1)
+
+
+@pytest.mark.parametrize("units", ["0", "-1", "one"])
+def test_command_refuses_units_below_one_or_garbled(tmp_path, units):
+    with pytest.raises(SystemExit):
+        supply.main(["--units", units, "--output", str(tmp_path / "s.json")])
+
+
+def test_pattern_past_the_array_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(supply, "read_params", lambda: (4, 1))
+    with pytest.raises(supply.SupplyError, match="more than the 4 of the array"):
+        supply.measure(conditions=(TT,), work=tmp_path, pattern=supply.Pattern(5))
+
+
+@pytest.mark.parametrize("units, written", [(None, 2), (1, 1)])
+def test_document_names_its_units(units, written):
+    contents = supply.document({"tt_27C_1.80V_nom": entry()}, 4, 1, {"ctrl": 4, "dir_n": 1}, "abc", 1e-13, units)
+    assert contents["controller_units"] == written

@@ -269,6 +269,8 @@ def jobs(conditions, n, d, controller, work=WORK, pattern=None):
 
 def measure(conditions=CONDITIONS, workers=2, work=WORK, verilog=ROUTED, pattern=None):
     n, d = read_params()
+    if pattern is not None and pattern.low > n:
+        raise SupplyError(f"the pattern alternates about {pattern.low} units, more than the {n} of the array")
     controller = controller_netlist(verilog, pathlib.Path(work, "ldo_ctrl.spice"), n, d,
                                     pathlib.Path(verilog).with_suffix(".spef"))
     runs = jobs(conditions, n, d, pathlib.Path(work, "ldo_ctrl.spice"), work, pattern)
@@ -285,11 +287,13 @@ def measure(conditions=CONDITIONS, workers=2, work=WORK, verilog=ROUTED, pattern
         entry = results.setdefault(condition.name, {**condition.as_dict(), "seconds": {}})
         entry[key] = round(value, 4)
         entry["seconds"][key] = round(seconds, 1)
-    return document(results, n, d, controller.widths, commit(), controller.wire_farads)
+    return document(results, n, d, controller.widths, commit(), controller.wire_farads,
+                    (pattern or Pattern(n // 2)).low)
 
 
-def document(results, n, d, widths, revision, wire_farads):
-    """The file's contents, after every condition is checked for all its figures."""
+def document(results, n, d, widths, revision, wire_farads, units=None):
+    """The file's contents, after every condition is checked for all its figures.
+    units is the count of units on about which the controller's cmp alternates."""
     check_widths(widths, n, d)
     keys = [figure(block, clock_mhz) for block in BLOCKS for clock_mhz in CLOCKS_MHZ]
     if not results:
@@ -306,6 +310,7 @@ def document(results, n, d, widths, revision, wire_farads):
         raise SupplyError(f"the controller holds {wire_farads} F of wire; its SPEF was not read")
     return {"generated": f"by {COMMAND}; do not edit", "n": n, "d": d, "commit": revision,
             "controller_wire_ff": round(wire_farads * 1e15, 2),
+            "controller_units": n // 2 if units is None else units,
             "clock_mhz": list(CLOCKS_MHZ), "conditions": results}
 
 
@@ -330,9 +335,14 @@ def main(argv=None):
     parser.add_argument("--output", default=str(OUTPUT), help="JSON file to write")
     parser.add_argument("--condition", action="append", default=None,
                         help="run only this condition (such as tt_27C_1.80V_nom); repeatable")
+    parser.add_argument("--units", type=int, default=None,
+                        help="units on about which the controller's cmp alternates (default N / 2); "
+                             "1 alternates between none and one, as with no load")
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be 1 or more")
+    if args.units is not None and args.units < 1:
+        parser.error("--units must be 1 or more")
     conditions = CONDITIONS
     if args.condition:
         names = {condition.name for condition in CONDITIONS}
@@ -341,7 +351,10 @@ def main(argv=None):
             parser.error(f"no condition named {', '.join(unknown)}")
         conditions = tuple(condition for condition in CONDITIONS if condition.name in args.condition)
     try:
-        contents = measure(conditions=conditions, workers=args.workers)
+        if args.units is None:
+            contents = measure(conditions=conditions, workers=args.workers)
+        else:
+            contents = measure(conditions=conditions, workers=args.workers, pattern=Pattern(args.units))
     except (SupplyError, ValueError) as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
