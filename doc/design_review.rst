@@ -2,7 +2,7 @@
 Design review table
 ===================
 
-The architecture was reviewed once before any cell was drawn, and findings R1 to R12 came out of that review. The table below gives each finding with its severity, the fix that the architecture now carries, and the test or run that covers it. A covering test that does not exist yet is marked "not built yet" with the release step that builds it.
+The design was reviewed once before any cell was drawn, and findings R1 to R12 came out of that review. The table below gives each finding with its severity, the fix that the design now carries, and the test or run that covers it. A covering test that does not exist yet is marked "not built yet" with the release step that builds it.
 
 1 Findings of the first review
 ==============================
@@ -18,19 +18,19 @@ The architecture was reviewed once before any cell was drawn, and findings R1 to
    * - R1
      - serious
      - The ``load`` bench applies 1 mA from reset and opens the droop window 48 cycles later, so the array has added its units before imax is measured. The load step is used only for undershoot.
-     - ldo ``spec:imax`` at three corners, VIN 1.62 V. Not built yet (release 2, regulator benches).
+     - ldo ``spec:imax`` at the four corners, VIN 1.62 V: ``signoff run signoff/ldo.toml`` at commit 41bad1f gives a droop of at most 4.77 mV (tt) against 40 mV. At ss_cold the 1 mA start settles only at about cycle 48, as the window opens (regulator datasheet, section 4.2).
    * - R2
      - serious
      - A settled regulator gives a slightly negative droop, so ``load`` lists ``droop_1ma_mv`` and ``undershoot_mv`` in ``as_printed``.
-     - ldo ``spec:imax``, and a test of the bench post-processing with a negative droop. Not built yet (release 2, regulator benches).
+     - ``signoff/ldo.toml`` lists both figures of ``load`` in ``as_printed``, and ``signoff run signoff/ldo.toml`` at commit 41bad1f gives droops of -2.51 to 4.77 mV, three of them negative. ``tests/test_ldo_post.py`` prints a negative droop from a waveform held above VREF.
    * - R3
      - serious
      - Every regulator bench loads VREG with the compliant sink I = IL min(1, max(V(VREG), 0) / 0.2 V) in place of an ideal sink.
-     - ldo benches at 100 kHz, 1 MHz and 10 MHz, and a bench test that VREG never falls below -0.3 V. Not built yet (release 2, regulator benches).
+     - The three decks of ``benches/ldo/`` load VREG with that sink. ``tests/test_ldo_post.py`` fails a waveform that reaches -0.301 V and passes one at -0.299 V. ``signoff run signoff/ldo.toml`` at commit 41bad1f runs every bench at 10 MHz and ``reg`` also at 1 MHz and 100 kHz; ``load`` and ``idle`` at the slower clocks were run with ``signoff sim`` for their costs (regulator datasheet, section 6.2). The lowest VREG after the release in any of that run's benches is 6 mV, at the load step of ``load`` at ss_cold.
    * - R4
      - serious
      - ``settle_cycles`` uses the 8-cycle running mean of VREG. The sizing study chooses N, D and C with a cycle-level loop model at every corner.
-     - The sizing study's loop model computes ``settle_cycles`` from the 8-cycle running mean and chose N, D and C on a grid at every corner (power array sizing datasheet, sections 3 to 5), and its d_cosim run at the error row's worst point settled in 19 cycles as the model did (section 10). ldo ``spec:startup`` is not built yet (release 2, regulator benches).
+     - The sizing study's loop model computes ``settle_cycles`` from the 8-cycle running mean and chose N, D and C on a grid at every corner (power array sizing datasheet, sections 3 to 5), and its d_cosim run at the error row's worst point settled in 19 cycles as the model did (section 10). ldo ``spec:startup``: ``signoff run signoff/ldo.toml`` at commit 41bad1f settles in 21 to 32 cycles at the four corners, and the loop model gives the same settle cycles at every corner (regulator datasheet, section 5.1).
    * - R5
      - serious
      - The ``decide`` bench finds the trip point of the extracted comparator first and applies the overdrive about it. The sign check is made at +/-20 mV about zero.
@@ -38,7 +38,7 @@ The architecture was reviewed once before any cell was drawn, and findings R1 to
    * - R6
      - serious
      - The regulator bench is split into ``reg``, ``load`` and ``idle``, CI runs the short form, the four configurations run side by side, and each run has a cost budget.
-     - ``.ci/run`` prints its wall time (built in release 1, step 1). Per-run times are recorded in each datasheet, so far in the primitives and comparator datasheets.
+     - ``.ci/run`` prints its wall time, and each datasheet records its runs' times. The regulator datasheet, section 6, gives each bench's cost a cycle at 10 MHz, 1 MHz and 100 kHz and CI's wall time, 2287 s on 8 cores at commit 41bad1f, against the 60-minute limit. One cycle costs more than the 3.5 s budget (``miss:ldo_cycle_cost``).
    * - R7
      - serious
      - ``mim_tile`` is a 2 x 2 array over one shield with its unit spacing as a parameter, so that the fault ``cut_mim_spacing`` has a spacing to cut in release 1.
@@ -54,20 +54,20 @@ The architecture was reviewed once before any cell was drawn, and findings R1 to
    * - R10
      - minor
      - The controller registers on the falling edge, half a cycle after the comparator decides.
-     - ldo_ctrl ``slack``: ``signoff run signoff/ldo_ctrl.toml`` times ``cmp`` from the rising edge to the falling-edge registers with an input budget of 20 ns, and gives a setup slack of 26.7 ns at ss_100C_1v60 and a hold slack of 0.126 ns at ff_n40C_1v95. The ldo benches are not built yet (release 2).
+     - ldo_ctrl ``slack``: ``signoff run signoff/ldo_ctrl.toml`` times ``cmp`` from the rising edge to the falling-edge registers with an input budget of 20 ns, and gives a setup slack of 26.7 ns at ss_100C_1v60 and a hold slack of 0.126 ns at ff_n40C_1v95. The ldo benches run the routed controller at transistor level, and ``signoff run signoff/ldo.toml`` at commit 41bad1f meets every binding row at every corner.
    * - R11
      - minor
      - The stretch row undershoot stays listed as unmet at about 100 pF, with the analysis and the best figure.
-     - ldo ``spec:undershoot``, printed. Not built yet (release 2, regulator benches).
+     - ldo ``spec:undershoot``: ``signoff run signoff/ldo.toml`` at commit 41bad1f gives 1030 to 1089 mV against 300 mV, listed as ``miss:ldo_undershoot`` with the analysis (regulator datasheet, section 4.3).
    * - R12
      - minor
      - The compliant sink of R3 gives start-up a finite operating point with the load present from time zero.
-     - ldo ``spec:startup``. Not built yet (release 2, regulator benches).
+     - ldo ``spec:startup`` and ``spec:imax``: every deck starts from VREG at 0 V with its load present from time zero (``idle`` has none), and ``signoff run signoff/ldo.toml`` at commit 41bad1f settles at every corner. Left free, the operating point put VREG at -292 V at ss_cold with the 1 mA load, so the decks set ``.ic v(VREG)=0`` (regulator datasheet, section 4.1).
 
 2 Later findings
 ================
 
-A second reading of the architecture and the specification, made without simulation, gave R13. The first review of the built cells gave R14, and a third reading of the comparator, bench and verification sections gave R15 to R17. The table below gives each with its fix and what covers it.
+A second reading of the design and the specification, made without simulation, gave R13. The first review of the built cells gave R14, and a third reading of the comparator, bench and verification sections gave R15 to R17. The table below gives each with its fix and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ A second reading of the architecture and the specification, made without simulat
    * - R13
      - serious
      - With no load nothing discharges VREG, so the regulator gets a bleed from VREG to VSS of at least ten times the array's off-state leakage at ff, 100 C and 1.98 V, counted within iq, and ``idle`` also prints ``error_mv`` under an own row.
-     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. With the switch at L = 0.20 um, VREG rises at 100 C by 100 mV in 1.6 ms and reaches 1.63 V after 5 ms. At -40 C it moves 1.2 mV in 1 ms. At L = 0.18 um the same run gave 100 mV in 0.31 ms. The sizing study chose a bleed of res_xhigh_po_0p35 at L 25 um (6.5 uA at 1.2 V and tt), counted within iq in its loop model, whose idle error stays inside its row at every grid point, with 42.9 mV of margin at the worst (power array sizing datasheet, section 5). The bleed is drawn in ``power_array``, and primitives ``spec:array_leakage`` holds the array's off-state VIN current at a tenth of the bleed or less at ff, 100 C and 1.98 V: 26 nA, 0.47% of the bleed's 5.67 uA, in ``signoff run signoff/primitives.toml`` (primitives datasheet, section 12). ``spec:array_bleed`` holds the bleed within the range that the loop model ran with. The ldo ``spec:idle_error`` row is written in ``signoff/ldo.toml`` and waits for the ``idle`` bench (release 2, regulator benches) on its own row of the pending list.
+     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. With the switch at L = 0.20 um, VREG rises at 100 C by 100 mV in 1.6 ms and reaches 1.63 V after 5 ms. At -40 C it moves 1.2 mV in 1 ms. At L = 0.18 um the same run gave 100 mV in 0.31 ms. The sizing study chose a bleed of res_xhigh_po_0p35 at L 25 um (6.5 uA at 1.2 V and tt), counted within iq in its loop model, whose idle error stays inside its row at every grid point, with 42.9 mV of margin at the worst (power array sizing datasheet, section 5). The bleed is drawn in ``power_array``, and primitives ``spec:array_leakage`` holds the array's off-state VIN current at a tenth of the bleed or less at ff, 100 C and 1.98 V: 26 nA, 0.47% of the bleed's 5.67 uA, in ``signoff run signoff/primitives.toml`` (primitives datasheet, section 12). ``spec:array_bleed`` holds the bleed within the range that the loop model ran with. ldo ``spec:idle_error`` and ``spec:iq``: ``signoff run signoff/ldo.toml`` at commit 41bad1f gives an idle error of 17.5 to 53.2 mV and iq of 9.95 to 14.96 uA at the four corners.
    * - R14
      - minor
      - The unit switch is drawn at L = 0.20 um, and the fast, hot, high-supply case is kept as an own corner and row of the primitives configuration.
@@ -88,11 +88,11 @@ A second reading of the architecture and the specification, made without simulat
    * - R15
      - serious
      - The own idle row holds the no-load error between -40 and +150 mV with a stretch row at +/-40 mV, and the sizing study's loop model runs no load at ff, -40 C and 1.98 V.
-     - The sizing study runs ``idle`` at every corner and crossing of its grid, ff at -40 C and 1.98 V among them, and its accepted design holds the idle error within -40 to +150 mV and iq within 52 uA at every point (power array sizing datasheet, sections 4 to 6). ldo ``spec:idle_error`` and ``spec:iq`` are not built yet (release 2, regulator benches).
+     - The sizing study runs ``idle`` at every corner and crossing of its grid, ff at -40 C and 1.98 V among them, and its accepted design holds the idle error within -40 to +150 mV and iq within 52 uA at every point (power array sizing datasheet, sections 4 to 6). ldo ``spec:idle_error`` holds at every corner in ``signoff run signoff/ldo.toml`` at commit 41bad1f (17.5 to 53.2 mV), and the stretch row ``idle_error_tight`` misses only at ff_cold (53.2 mV, ``miss:ldo_idle_error_tight``).
    * - R16
      - serious
      - The offset search spans +/-0.3 V in at least 15 steps, and the pair's sides have their own widths so that the half-width patch changes one side.
-     - comparator ``faults:half_width_input`` fails ``spec:offset_band`` in ``signoff run signoff/comparator.toml``, with an offset mean of 99.2 mV at tt, 112.6 mV at ss_hot and 86.3 mV at ff_cold, all inside the search range (which spans -0.3 to +0.31 V in 16 steps). ``tests/test_comparator_benches.py`` shows the search failing just past each end of its range. The ldo ``spec:error`` entry is not built yet (release 2).
+     - comparator ``faults:half_width_input`` fails ``spec:offset_band`` in ``signoff run signoff/comparator.toml``, with an offset mean of 99.2 mV at tt, 112.6 mV at ss_hot and 86.3 mV at ff_cold, all inside the search range (which spans -0.3 to +0.31 V in 16 steps). ``tests/test_comparator_benches.py`` shows the search failing just past each end of its range. The ldo entry of the fault, which fails ``spec:error``, is written in ``signoff/ldo.toml`` and planted only at a release, and ``fault:half_width_input`` stays listed until CI can hold it (regulator datasheet, section 3.3).
    * - R17
      - serious
      - The offset sigma is budgeted at 4.3 mV with a share for the latch, whose area is bought with width, and offset and delay are confirmed at ss, -40 C and 1.62 V.
@@ -118,11 +118,11 @@ The review of the release 1 cells gave R18, checked by hand on the kit's Magic c
    * - R19
      - serious
      - The sizing study computes ``settle_cycles`` and ``error_mv`` as the benches do over a grid of offsets across the measured band, bleed and C extremes and reset phase, at every corner and crossing, and accepts only where the worst point settles within 48 cycles and errs by at most 30 mV. The unit width and length are its levers.
-     - The sizing study (power array sizing datasheet, sections 4 to 7): 168 candidates on 410 grid points at 10 MHz, two accepted. Every 0.57/0.15 um candidate (N = 40) fails, and the chosen 0.42/0.18 um unit at N = 57 meets every row, with a denser probe of 1804 points and no failure. Its d_cosim run at the error row's worst point gave -22.5 mV against the model's -22.6 mV. ldo ``spec:startup``, ``spec:error`` and ``spec:error_mismatch`` are not built yet (release 2, regulator benches).
+     - The sizing study (power array sizing datasheet, sections 4 to 7): 168 candidates on 410 grid points at 10 MHz, two accepted. Every 0.57/0.15 um candidate (N = 40) fails, and the chosen 0.42/0.18 um unit at N = 57 meets every row, with a denser probe of 1804 points and no failure. Its d_cosim run at the error row's worst point gave -22.5 mV against the model's -22.6 mV. ldo ``spec:startup``, ``spec:error`` and ``spec:error_mismatch``: ``signoff run signoff/ldo.toml`` at commit 41bad1f settles in at most 32 cycles with an error of -15.4 to 6.4 mV, and -1.3 to 6.0 mV over three mismatch samples.
    * - R20
      - serious
      - The regulator benches set the maximum step to a hundredth of the clock period with the clock edges as breakpoints, and every change that adds regulator runs measures the cost a cycle at all three clocks.
-     - The sizing study's d_cosim runs use that step, and their cost a cycle at 10 MHz, 1 MHz and 100 kHz is in the power array sizing datasheet, section 11. The regulator benches are not built yet (release 2).
+     - The sizing study's d_cosim runs use that step, and their cost a cycle at 10 MHz, 1 MHz and 100 kHz is in the power array sizing datasheet, section 11. The regulator's decks set the same step and breakpoints, and their cost a cycle at all three clocks is in the regulator datasheet, section 6.2.
    * - R21
      - minor
      - The loop model also runs at 1 MHz and 100 kHz, D s is at most one unit, the own idle row is held at 10 MHz, and the datasheet states that regulation is specified at 10 MHz.
@@ -134,7 +134,7 @@ The review of the release 1 cells gave R18, checked by hand on the kit's Magic c
    * - R23
      - serious
      - The regulator's locked limits add the corner ss_cold (ss, 1.62 V, -40 C, res and cap high), at which every regulator row runs. The sizing study sweeps the slow, cold crossing.
-     - The sizing study's DC sweeps run at ss_cold, which is the worst corner of every unit size, and its fresh run gives 1.313 mA there at N = 57 (power array sizing datasheet, section 2). primitives ``spec:array_imax`` runs at an own corner ss_cold, where the extracted array with wire and contact resistance gives 1.308 mA, 2.1% under the model (primitives datasheet, section 12). ldo ``spec:imax`` at ss_cold is not built yet (release 2, regulator benches).
+     - The sizing study's DC sweeps run at ss_cold, which is the worst corner of every unit size, and its fresh run gives 1.313 mA there at N = 57 (power array sizing datasheet, section 2). primitives ``spec:array_imax`` runs at an own corner ss_cold, where the extracted array with wire and contact resistance gives 1.308 mA, 2.1% under the model (primitives datasheet, section 12). ldo ``spec:imax`` runs at ss_cold, where ``signoff run signoff/ldo.toml`` at commit 41bad1f gives a droop of -2.30 mV at 1 mA.
    * - R31
      - minor
      - The unit's length is a lever beside its width, and the study weighs N against the controller's size and the cost a cycle.

@@ -12,6 +12,7 @@ import subprocess
 import sys
 
 COLUMNS = ("row", "where", "value", "unit")
+LAYOUT = "layout"        # column of the figures that no corner qualifies
 
 
 class TableError(ValueError):
@@ -48,6 +49,9 @@ def read_values(path):
         words = place.split()
         if not record["row"] or not words:
             raise TableError(f"{path}:{line}: no row or corner")
+        if words[0] == "the":
+            # a figure of the layout, such as "the bounding box of ldo", has no corner
+            words = [LAYOUT] + words
         point = ", ".join(part for part in (" ".join(words[1:]), statistic.strip()) if part)
         value = number(record["value"], f"{path}:{line}")
         found.append((record["row"], words[0], point, value, record["unit"] or ""))

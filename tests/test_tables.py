@@ -17,6 +17,7 @@ leak,ss_hot vref=1.2,0.75,nA,layout
 band,"tt vcm=1.2, 3sigma of 40 samples",-2.5,%,layout
 band,"tt vcm=1.2, 3sigma of 40 samples",2.0,%,layout
 hot,ss_hot vref=1.2,0.8,nA,layout
+area,the bounding box of cell,26.5,um2,layout
 """
 
 REPORT = {"version": "1.6c", "name": "demo", "verdict": "PASS",
@@ -47,11 +48,13 @@ def test_tables_written(tmp_path):
 def test_figures_pivot_by_corner(tmp_path):
     text = run(tmp_path)[0].read_text()
     lines = text.splitlines()
-    assert lines[3].split() == ["Row", "Point", "Unit", "tt", "ss_hot"]
+    assert lines[3].split() == ["Row", "Point", "Unit", "tt", "ss_hot", "layout"]
     assert "0.5" in text and "0.75" in text
     assert "vcm=1.2, 3sigma of 40 samples" in text
     hot = [line for line in lines if line.startswith("hot")][0]
     assert hot.split() == ["hot", "vref=1.2", "nA", "0.8"]
+    area = [line for line in lines if line.startswith("area")][0]
+    assert area.split() == ["area", "the", "bounding", "box", "of", "cell", "um2", "26.5"]
 
 
 @pytest.mark.parametrize("pair", [(-2.5, 2.0), (2.0, -2.5)])
