@@ -5,11 +5,11 @@ import argparse
 import json
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
+from tahlib.revision import RevisionError, describe
 from tahlib.sizing import dc, figures, grid, spice, study, tables
 
 COMMAND = "python -m tahlib.sizing"
@@ -28,8 +28,7 @@ RERUN = 3
 
 
 def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=study.ROOT, capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+    return describe(study.ROOT)
 
 
 # ------------------------------------------------------------------------------
@@ -139,8 +138,8 @@ def main(argv=None):
     parser.add_argument("--confirm", action="store_true",
                         help="run the committed choice again on the grid, without the search")
     args = parser.parse_args(argv)
-    revision = commit()
     try:
+        revision = commit()
         supply = study.Supply(args.supply)
         if args.confirm:
             return confirm(args, supply)
@@ -173,7 +172,8 @@ def main(argv=None):
         write_json(MODEL, model_file(design["unit"], dc_choice, revision))
         write_json(CHOICE, choice_file(best, revision))
         PARAMS.write_text(params_text(best, revision))
-    except (study.StudyError, dc.SizingError, spice.SpiceError, tables.TableError, figures.FigureError) as error:
+    except (study.StudyError, dc.SizingError, spice.SpiceError, tables.TableError, figures.FigureError,
+            RevisionError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return MISSED
 

@@ -9,9 +9,9 @@ import csv
 import json
 import math
 import pathlib
-import subprocess
 import sys
 
+from tahlib import revision
 from tahlib.sizing import compare, cosim, grid, loop, spice, study, tables
 
 COMMAND = "python -m tahlib.sizing.beside"
@@ -120,10 +120,10 @@ def table(lines, command, commit):
 
 
 def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    if done.returncode:
-        raise BesideError("git cannot name the commit")
-    return done.stdout.strip()
+    try:
+        return revision.describe(study.ROOT)
+    except revision.RevisionError as error:
+        raise BesideError(str(error)) from None
 
 
 def main(argv=None):

@@ -6,10 +6,10 @@ import json
 import math
 import os
 import pathlib
-import subprocess
 import sys
 from dataclasses import dataclass
 
+from tahlib import revision
 from tahlib.flow import ctrl
 from tahlib.flow import netlist as flow_netlist
 from tahlib.sizing.spice import Condition, SpiceError, header, parse, run_all
@@ -90,13 +90,9 @@ def check_widths(widths, n, d, source="the routed netlist"):
 
 def commit():
     try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                              text=True, timeout=60)
-    except FileNotFoundError:
-        raise SupplyError("git is not installed") from None
-    if done.returncode != 0 or not done.stdout.strip():
-        raise SupplyError(f"git describe failed: {done.stderr.strip()}")
-    return done.stdout.strip()
+        return revision.describe(ROOT)
+    except revision.RevisionError as error:
+        raise SupplyError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
