@@ -171,13 +171,27 @@ def test_read_back_what_was_written(tmp_path):
     assert found["v(vreg)"] == pytest.approx(columns["v(vreg)"])
 
 
+def test_waveform_with_ngspice_case_is_read(tmp_path):
+    columns = waveform(steady(0.0), 4)
+    path = write(tmp_path / "ldo.dat", columns)
+    path.write_text(path.read_text().replace("v(vreg)", "v(VREG)", 1).replace("v(rst_n)", "v(RST_N)", 1))
+    assert post.read(path)["v(rst_n)"][-1] == pytest.approx(VDD)
+
+
+def test_scale_other_than_time_fails(tmp_path):
+    path = write(tmp_path / "ldo.dat", waveform(steady(0.0), 4))
+    path.write_text(path.read_text().replace("time", "v-sweep", 1))
+    with pytest.raises(post.PostError, match="the scale is not time"):
+        post.read(path)
+
+
 def test_missing_waveform_fails(tmp_path):
-    with pytest.raises(post.PostError, match="cannot read"):
+    with pytest.raises(post.PostError, match="no such file"):
         post.read(tmp_path / "ldo.dat")
 
 
-@pytest.mark.parametrize("case, message", [("garbled.dat", "not numeric"), ("no_vref.dat", "header"),
-                                           ("short_row.dat", "has 4 values")])
+@pytest.mark.parametrize("case, message", [("garbled.dat", "unreadable number"), ("no_vref.dat", "were written"),
+                                           ("short_row.dat", "4 columns, not 5")])
 def test_garbled_waveforms_fail(case, message):
     with pytest.raises(post.PostError, match=message):
         post.read(CASES / case)
@@ -209,4 +223,4 @@ def test_main_without_a_clock_fails(tmp_path, capsys, monkeypatch):
 def test_main_with_a_garbled_waveform_fails(tmp_path, capsys):
     shutil.copy(CASES / "garbled.dat", tmp_path / "ldo.dat")
     assert post.main(["idle", "--folder", str(tmp_path), "--fclk-mhz", "10"]) == 1
-    assert "not numeric" in capsys.readouterr().err
+    assert "unreadable number" in capsys.readouterr().err

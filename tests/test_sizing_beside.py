@@ -13,7 +13,19 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases" / "beside"
 def test_reads_the_rows_at_10_mhz_and_each_corners_vin():
     found = beside.read_values(CASES / "values.csv")
     assert found == {"tt": {"error_mv": -3.5, "settle_cycles": 27.0, "ripple_mv": 80.5},
-                     "ff_cold": {"error_mv": -12.25, "settle_cycles": 97.0, "ripple_mv": 101.0}}
+                     "ff_cold": {"error_mv": -12.25, "settle_cycles": None, "ripple_mv": 101.0}}
+
+
+@pytest.mark.parametrize("settle, read", [("96", 96.0), ("97", None)])
+def test_settle_past_the_run_is_never(tmp_path, settle, read):
+    path = tmp_path / "values.csv"
+    path.write_text(f"row,where,value,unit,netlist\nstartup,tt fclk_mhz=10.0 vref=1.2,{settle},cycles,layout\n")
+    assert beside.read_values(path)["tt"]["settle_cycles"] == read
+
+
+def test_never_settled_in_both_agrees():
+    lines = beside.beside({"tt": model(settle=None)}, {"tt": model(settle=None)})
+    assert next(line for line in lines if line["figure"] == "settle_cycles")["agree"] is True
 
 
 @pytest.mark.parametrize("case, message", [("garbled.csv", "has no number"),

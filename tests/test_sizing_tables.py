@@ -24,6 +24,13 @@ def test_columns_are_read_by_name(tmp_path):
     assert list(found["b"]) == [2.0, 4.0]
 
 
+def test_names_match_without_case(tmp_path):
+    path = columns_file(tmp_path / "ldo.dat", ["time", "v(VREG)", "i(VIN)"], [[0.0, 1.2, -1e-5], [1e-9, 1.3, -2e-5]])
+    found = tables.read_columns(path, ["v(vreg)", "i(vin)"])
+    assert sorted(found) == ["i(vin)", "time", "v(vreg)"]
+    assert list(found["v(vreg)"]) == [1.2, 1.3]
+
+
 @pytest.mark.parametrize("text", ["", "v-sweep a\n", "v-sweep b\n0 1\n1 2\n", "v-sweep a\n0 1\n1\n",
                                   "v-sweep a\n0 1\n1 x\n", "v-sweep a\n0 1\n1 nan\n"])
 def test_garbled_columns_fail(tmp_path, text):

@@ -254,7 +254,7 @@ def test_power_report_without_results_fails(tmp_path):
 def test_command_runs_only_the_named_condition(tmp_path, monkeypatch):
     asked = {}
 
-    def fake(conditions, workers):
+    def fake(conditions, workers, pattern=None):
         asked["names"] = [condition.name for condition in conditions]
         raise supply.SupplyError("stop here")
     monkeypatch.setattr(supply, "measure", fake)

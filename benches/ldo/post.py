@@ -13,7 +13,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from tahlib.sizing import figures  # noqa: E402
+from tahlib.sizing import figures, tables  # noqa: E402
 
 WAVEFORM = "ldo.dat"
 COLUMNS = ("time", "v(vreg)", "v(vref)", "i(vin)", "v(rst_n)")
@@ -30,31 +30,13 @@ class PostError(ValueError):
 # Waveform
 # ------------------------------------------------------------------------------
 def read(path):
-    """Columns of ldo.dat as a dict of lists."""
-    path = pathlib.Path(path)
+    """Columns of ldo.dat by name, the scale first."""
     try:
-        lines = path.read_text().split("\n")
-    except OSError as error:
-        raise PostError(f"cannot read {path}: {error.strerror}") from None
-
-    rows = [line.split() for line in lines if line.strip()]
-    if not rows or tuple(word.lower() for word in rows[0]) != COLUMNS:
-        raise PostError(f"{path}: the header is not {' '.join(COLUMNS)}")
-    if len(rows) < 3:
-        raise PostError(f"{path}: fewer than two time points")
-
-    columns = {name: [] for name in COLUMNS}
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(COLUMNS):
-            raise PostError(f"{path}: line {number} has {len(row)} values, not {len(COLUMNS)}")
-        try:
-            values = [float(word) for word in row]
-        except ValueError:
-            raise PostError(f"{path}: line {number} is not numeric") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PostError(f"{path}: line {number} holds a value that is not finite")
-        for name, value in zip(COLUMNS, values):
-            columns[name].append(value)
+        columns = tables.read_columns(path, COLUMNS[1:])
+    except tables.TableError as error:
+        raise PostError(str(error)) from None
+    if COLUMNS[0] not in columns:
+        raise PostError(f"{path}: the scale is not {COLUMNS[0]}")
     return columns
 
 

@@ -347,10 +347,8 @@ def main(argv=None):
             parser.error(f"no condition named {', '.join(unknown)}")
         conditions = tuple(condition for condition in CONDITIONS if condition.name in args.condition)
     try:
-        if args.units is None:
-            contents = measure(conditions=conditions, workers=args.workers)
-        else:
-            contents = measure(conditions=conditions, workers=args.workers, pattern=Pattern(args.units))
+        pattern = None if args.units is None else Pattern(args.units)
+        contents = measure(conditions=conditions, workers=args.workers, pattern=pattern)
     except (SupplyError, ValueError) as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1

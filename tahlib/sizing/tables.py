@@ -25,7 +25,9 @@ class TableError(RuntimeError):
 # Output files
 # ------------------------------------------------------------------------------
 def read_columns(path, names):
-    """Columns of an ngspice wrdata file written with a single scale and vector names."""
+    """Columns of an ngspice wrdata file written with a single scale and vector
+    names. ngspice's names are not case-sensitive, so the header is matched
+    without case and the columns are keyed by the scale's name and by names."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
@@ -33,7 +35,7 @@ def read_columns(path, names):
     if not lines:
         raise TableError(f"{path}: empty")
     header = lines[0].split()
-    if header[1:] != list(names):
+    if [word.lower() for word in header[1:]] != [name.lower() for name in names]:
         raise TableError(f"{path}: columns {header[1:]} where {list(names)} were written")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -47,7 +49,7 @@ def read_columns(path, names):
     data = np.array(rows)
     if data.shape[0] < 2 or not np.all(np.isfinite(data)):
         raise TableError(f"{path}: too few rows, or a value that is not finite")
-    return {name: data[:, index] for index, name in enumerate(header)}
+    return {name: data[:, index] for index, name in enumerate([header[0], *names])}
 
 
 def on_grid(columns, scale, names):
