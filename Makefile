@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/rings_exceptions.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gds netlists ctrl test check-rings signoff tables crossings cases mc500 cosim sizing loop-cosim clean
+.PHONY: all build gds netlists views views-update ctrl test check-rings signoff tables crossings cases mc500 cosim sizing loop-cosim clean
 
 all: build signoff
 
@@ -24,7 +24,7 @@ $(VENV)/ready: pyproject.toml
 # ------------------------------------------------------------------------------
 # The regulator's layout and schematic read the routed controller, so the flow
 # runs first.  gds and netlists do not remake it, which keeps a fault's build short.
-build: ctrl netlists gds
+build: ctrl netlists gds views
 
 gds: $(VENV)/ready
 	$(PYTHON) -m tahlib build all
@@ -33,6 +33,19 @@ netlists: $(VENV)/ready
 	$(PYTHON) netlists/generate.py
 	$(PYTHON) benches/primitives/sizes.py
 	$(PYTHON) benches/primitives/tile.py
+
+# ------------------------------------------------------------------------------
+# Abstracts
+# ------------------------------------------------------------------------------
+# Sign-off compares the committed views/ldo.lef with the copy written here.
+# views-update refreshes the committed one after the layout changes.
+VIEWS := build/views
+
+views: gds
+	$(PYTHON) -m tahlib.views.lef build/gds/ldo.gds $(VIEWS)/ldo.lef
+
+views-update: views
+	cp $(VIEWS)/ldo.lef views/ldo.lef
 
 # ------------------------------------------------------------------------------
 # Controller, placed and routed by OpenROAD-flow-scripts

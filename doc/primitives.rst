@@ -205,20 +205,21 @@ Without mismatch, ``signoff sim signoff/primitives.toml mirror --samples 0`` giv
 5.1 Design
 ----------
 
-The tile is a 2 x 2 array of sky130_fd_pr__cap_mim_m3_1 units on one met3 bottom plate, which encloses the capm by 0.14 um and widens by 1 um on the left for its pin. Each top plate goes up through via3 to one met4 plate over all four units. A met1 shield tied to VSS covers the bottom plate grown by 1 um on every side, with no opening, and no met2 lies between the shield and the plate. Moscaps may be placed under the shield, where they take VSS from it through their diffusion contacts and bring their gates out on poly or li1 beyond its edge. The representative tile holds none. The unit spacing is a parameter.
+The tile is a 2 x 2 array of sky130_fd_pr__cap_mim_m3_1 units on one met3 bottom plate, which encloses the capm by 0.14 um and widens by 1 um on the left for its pin. Each top plate goes up through via3 to one met4 plate over all four units. A shield tied to VSS covers the bottom plate grown by 1 um on every side, with no opening, and no other met2 lies between the shield and the plate. The shield is met1 in the representative tile. The parameter ``shield_met2`` draws a band of that width along its left and right edges on met2 in place of met1, each band over the met1 by 1 um with three columns of via1 there, so that a block can move met1 area off its most crowded layer (section 13.1). Moscaps may be placed under the shield, where they take VSS from it through their diffusion contacts and bring their gates out on poly or li1 beyond its edge. The representative tile holds none. The unit spacing is a parameter.
 
 The parameters of the representative size are listed below.
 
-=========  =======  ============================================
-Parameter  Value    Meaning
-=========  =======  ============================================
-unit_w     20.0 um  capm width of one unit
-unit_l     20.0 um  capm length of one unit
-spacing    1.0 um   capm to capm, at least 0.84 um (capm.2a)
-rows       2        units in each column
-columns    2        units in each row
-margin     1.0 um   shield beyond the bottom plate on every side
-=========  =======  ============================================
+===========  =======  ============================================
+Parameter    Value    Meaning
+===========  =======  ============================================
+unit_w       20.0 um  capm width of one unit
+unit_l       20.0 um  capm length of one unit
+spacing      1.0 um   capm to capm, at least 0.84 um (capm.2a)
+rows         2        units in each column
+columns      2        units in each row
+margin       1.0 um   shield beyond the bottom plate on every side
+shield_met2  0 um     met2 band along each side of the shield
+===========  =======  ============================================
 
 The pins are listed below.
 
@@ -315,11 +316,13 @@ Guard rings and the MiM shield cannot be seen by extraction, so ``tahlib/checks/
 
 - Every NMOS (poly over diff outside nwell) lies in the hole of a closed p-tap ring, a tap ring wholly in psdm and outside nwell.
 - Every PMOS (poly over diff in nwell) lies in the hole of a closed n-well ring, a tap ring wholly in nsdm and nwell.
-- Every MiM (a capm polygon) touches met3, and its plate (the capm grown by the met3 enclosure of 0.14 um) grown again by 1 um with square corners lies wholly over met1, with no met2 over the plate itself.
+- Every MiM (a capm polygon) touches met3, and its plate (the capm grown by the met3 enclosure of 0.14 um) grown again by 1 um with square corners lies wholly over its shield, with no other met2 over the plate itself.
 
-A ring is closed when its tap is one polygon with one hole, li1 and met1 over the tap each form one polygon with one hole, and squares of 1 um centred on its licon cuts, and again on its mcon cuts, form an unbroken band around the ring. A gap shows as a bare piece of tap that reaches from the ring's inner edge to its outer edge, so the rule does not depend on the ring's width. Cuts 1 um apart centre to centre therefore pass, and cuts 1.005 um apart fail. The plate is taken from the capm rather than from the merged met3, so that a met3 strap that leaves a tile needs no shield along its length. Devices in subcells whose names start with ``sky130_fd_`` are left out. An exception needs an entry with its cell, kind, a point inside the device and a reason in ``signoff/rings_exceptions.toml``, which holds none. A missing, garbled or empty input, or a malformed exception, ends the check with exit code 2. A device that fails gives a line with the cell, the device's kind and place and the words "ring missing" or "shield missing", and exit code 1.
+A ring is closed when its tap is one polygon with one hole, li1 and met1 over the tap each form one polygon with one hole, and squares of 1 um centred on its licon cuts, and again on its mcon cuts, form an unbroken band around the ring. A gap shows as a bare piece of tap that reaches from the ring's inner edge to its outer edge, so the rule does not depend on the ring's width. Cuts 1 um apart centre to centre therefore pass, and cuts 1.005 um apart fail.
 
-``tests/test_ring_check.py`` runs the check on layouts written by ``tests/cases/rings/layouts.py``. It covers contact gaps of exactly 1 um and of 1.005 um for licon and mcon in rings 0.41 um and 1.2 um wide, a 1.2 um ring with its cuts 0.5 um apart, shield margins of 1.0 um and 0.995 um, a shield with an opening, a shield on met2 alone, met2 between the plate and the shield, a met3 strap leaving the plate, rings broken in tap, li1 or met1 alone, devices in the wrong kind of ring or in none, a kit subcell and an own subcell, exceptions with and without a reason and a stale one, and a missing, garbled, truncated or absent GDS. The check passes on every cell of this datasheet.
+A shield is the met1 polygon that covers most of the grown plate, together with every met1 or met2 polygon over the grown plate that is joined to it through via1, directly or through other such polygons. A met2 piece whose via1 are missing is an island that neither LVS nor extraction ties to VSS, so it does not count, and the area it covers is reported as bare. Met2 over the plate that is not part of the shield is a fault, as it would couple the plate to another net. The plate is taken from the capm rather than from the merged met3, so that a met3 strap that leaves a tile needs no shield along its length. Devices in subcells whose names start with ``sky130_fd_`` are left out. An exception needs an entry with its cell, kind, a point inside the device and a reason in ``signoff/rings_exceptions.toml``, which holds none. A missing, garbled or empty input, or a malformed exception, ends the check with exit code 2. A device that fails gives a line with the cell, the device's kind and place and the words "ring missing" or "shield missing", and exit code 1.
+
+``tests/test_ring_check.py`` runs the check on layouts written by ``tests/cases/rings/layouts.py``. It covers contact gaps of exactly 1 um and of 1.005 um for licon and mcon in rings 0.41 um and 1.2 um wide, a 1.2 um ring with its cuts 0.5 um apart, shield margins of 1.0 um and 0.995 um, a shield with an opening, a shield on met2 alone, met2 between the plate and the shield, a met3 strap leaving the plate, a shield of met1 with met2 side bands, the same with one band's via1 removed or landing on met1 apart from the shield, with one band 5 nm short of the grown plate and with a 5 nm slit between the met1 and a band, rings broken in tap, li1 or met1 alone, devices in the wrong kind of ring or in none, a kit subcell and an own subcell, exceptions with and without a reason and a stale one, and a missing, garbled, truncated or absent GDS. The check passes on every cell of this datasheet, and on ``decap_tile`` with the via1 of its left met2 band removed it reports the six units of the left column.
 
 8 Planted faults
 ================
@@ -483,9 +486,11 @@ The new runs cost little. One ``array`` run takes about 1 s and one ``tile`` run
 13.1 Design
 -----------
 
-The decoupling tile holds the regulator's C in one shielded stack. MiM units of sky130_fd_pr__cap_mim_m3_1 share one met3 bottom plate, and their met4 top plates are joined by 4 um links across the gaps between units. A single met4 plane over the gaps would add 985 um2 of met4 and hold the regulator's met4 density above the kit's upper bound of 60%. Under the plate lies a closed met1 shield, and under the shield lie nfet_01v8 moscaps whose source, drain and body take VSS from the shield through their diffusion contacts. The moscap gates (GATE) are gathered on li1 under the shield and leave it beyond its top edge, where they go up to met2. The tile is the ``mim_tile`` of section 5 with moscaps under its shield, and it keeps that cell's plates apart: the regulator joins BOT and GATE to VREG and TOP to VSS. The bottom plate on VREG sits between two VSS planes, the shield below and the top plate above, and its capacitance to the shield adds to the decoupling.
+The decoupling tile holds the regulator's C in one shielded stack. MiM units of sky130_fd_pr__cap_mim_m3_1 share one met3 bottom plate, and their met4 top plates are joined by 4 um links across the gaps between units. A single met4 plane over the gaps would add 985 um2 of met4 and hold the regulator's met4 density above the kit's upper bound of 60%. Under the plate lies a closed shield, and under the shield lie nfet_01v8 moscaps whose source, drain and body take VSS from the shield through their diffusion contacts. The moscap gates (GATE) are gathered on li1 under the shield and leave it beyond its top edge, where they go up to met2. The tile is the ``mim_tile`` of section 5 with moscaps under its shield, and it keeps that cell's plates apart: the regulator joins BOT and GATE to VREG and TOP to VSS. The bottom plate on VREG sits between two VSS planes, the shield below and the top plate above, and its capacitance to the shield adds to the decoupling.
 
 The sizes come from the sizing study's choice (``tahlib/sizing/choice.json``): 20 x 20 um MiM units, and four 8 x 8 um moscaps for each unit. The moscaps are drawn as few large devices. Under each column of MiM units they become two fingers of L 8 um, and up the tile those fingers are cut into rows of 24 um, with a p-tap row between rows, because every n-diffusion must lie within 15 um of a tap (LU.2). The 6 x 6 tile therefore holds 4 rows of 12 fingers, W 24 um and L 8 um, whose total W (1152 um) and gate area (9216 um2) equal those of the study's 144 moscaps. Each row's gate bar is 1 um of li1 across the row, and two li1 spines 2 um wide join the bars at both ends and rise past the shield. A p-tap ring encloses all the moscaps. Its sides lie under the shield, whose met1 joins the ring's, and its top side lies beyond the gate strap.
+
+The shield is drawn by the same function as that of ``mim_tile``. Its outer 10 um along the left and right edges are met2, each band over the met1 plane by 1 um with three columns of via1, and the rest is met1. A whole met1 shield covers 16200 um2 and held the regulator's met1 at 65.3% of its outline, against the kit's upper density of 60%. The bands move 2291 um2 of it to met2, and the regulator's met1 falls to 57.0% in ``signoff run signoff/ldo.toml --only drc``. The bands lie between the shield's edge and the p-tap ring, which begins 10.68 um inside it, so every moscap and tap contact under the shield lands on the met1 plane, away from the bands. The generator refuses bands that would reach the ring. The bands are kept narrow because met3 over met2 gives about three times the capacitance of met3 over met1 (section 5.3).
 
 The tile's size is a parameter, so the regulator can fill its free area with whole tiles. The parameters are listed below. The first four come from the choice and the rest from the cell.
 
@@ -501,6 +506,7 @@ rows         6         units up the tile
 columns      6         units across the tile
 mim_space    1.0 um    capm to capm, at least 0.84 um (capm.2a)
 margin       1.0 um    shield beyond the bottom plate on every side
+shield_met2  10.0 um   met2 band along each side of the shield
 ===========  ========  ==================================================
 
 The pins are listed below.
@@ -511,7 +517,8 @@ Pin     Layer  Function
 TOP     met4   top plates, labelled on the upper right unit
 BOT     met3   bottom plate, labelled along its top edge
 GATE    met2   moscap gates, on the strap beyond the shield
-VSS     met1   shield, p-tap ring and rows, moscap source and drain
+VSS     met1   shield's met1 plane, p-tap ring and rows, moscap source
+               and drain
 ======  =====  ==================================================
 
 The 6 x 6 tile measures 127.28 um by 128.615 um, and the sign-off run reports ``decap_tile.area_um2`` as 16370. The study took 36 units at a pitch of 21.5 um, 16641 um2. The tile packs the units at 21 um and spends the difference on the shield's edge and the gate strap, so it is 1.6% smaller.
@@ -521,25 +528,25 @@ The 6 x 6 tile measures 127.28 um by 128.615 um, and the sign-off run reports ``
 
 The ``tile`` bench (``benches/primitives/tile.sp``, written by ``benches/primitives/tile.py`` from the tile's layout and the choice) drives BOT and GATE together at 1.2 V with 1 MHz and holds TOP and VSS at AC ground. It prints the capacitance ``c_ff``, its density over the tile's bounding box, and the study's density at the same corner, which the deck computes from one MiM unit and four 8 x 8 um moscaps at the study's pitch of 21.5 um. The row ``tile_density`` holds the ratio at 100% or more. A second AC run drives BOT alone, so that the VSS source carries the bottom plate's capacitance to the shield (``cbottom_ff``) and the TOP source the MiM's (``cmim_ff``). The row ``tile_bottom_parasitic`` holds their ratio within 5%. signoff notes that the deck holds five kit devices in no layout, which are the study's reference.
 
-The figures of the sign-off run ``signoff run signoff/primitives.toml`` with the linked top plates, at commit 17e2b47, are listed below.
+The figures of ``signoff sim signoff/primitives.toml tile`` with the met2 bands of section 13.1 are listed below. The same command on the tile with a whole met1 shield gave a c_ff of 103080 fF and a cbottom_pct of 1.93% at tt, and at most 2.18% (ff_cold).
 
 ===========  ==========  =============  ==============  ===========  ==========  ============
 Corner       c_ff        density        study density   density_pct  cmim_ff     cbottom_pct
 ===========  ==========  =============  ==============  ===========  ==========  ============
-tt           103080      6.297 fF/um2   6.030 fF/um2    104.42       30566       1.93
-ss_hot       106150      6.484 fF/um2   6.215 fF/um2    104.34       34236       1.73
-ss_cold      107170      6.547 fF/um2   6.276 fF/um2    104.31       34236       1.73
-ff_cold      100200      6.121 fF/um2   5.857 fF/um2    104.50       27106       2.18
-ff_hot_high  106330      6.495 fF/um2   6.226 fF/um2    104.33       34236       1.73
+tt           103210      6.305 fF/um2   6.030 fF/um2    104.55       30566       2.37
+ss_hot       106280      6.493 fF/um2   6.215 fF/um2    104.47       34236       2.12
+ss_cold      107310      6.555 fF/um2   6.276 fF/um2    104.44       34236       2.12
+ff_cold      100330      6.129 fF/um2   5.857 fF/um2    104.64       27106       2.68
+ff_hot_high  106470      6.504 fF/um2   6.226 fF/um2    104.46       34236       2.12
 ===========  ==========  =============  ==============  ===========  ==========  ============
 
-The hand calculation at tt uses the kit's densities. The MiM model gives CA (W + dW)(L + dW) with CA = 2.0 fF/um2 and dW = 0.15 um, 812.0 fF a unit and 29.23 pF for 36. The moscap's oxide is 4.148 nm thick (``showmod`` of nfet_01v8 at tt), so Cox = 3.9 e0 / TOXE = 8.325 fF/um2, and 9216 um2 of gate with 0.245 fF/um of overlap on each side of 1152 um of W gives 77.29 pF. With the extracted wiring from BOT and GATE to VSS (0.59 and 0.80 pF) the hand figure is 107.9 pF, or 6.59 fF/um2, 4.7% above the bench. An ngspice AC run of one 24/8 um finger at 1.2 V gives 1481.7 fF, 92% of its Cox W L, because inversion charge and poly depletion sit in series with the oxide. With that figure the sum of parts is 29.23 + 71.12 + 0.59 + 0.80 + 1.34 = 103.08 pF against the bench's 103.08 pF.
+The hand calculation at tt uses the kit's densities. The MiM model gives CA (W + dW)(L + dW) with CA = 2.0 fF/um2 and dW = 0.15 um, 812.0 fF a unit and 29.23 pF for 36. The moscap's oxide is 4.148 nm thick (``showmod`` of nfet_01v8 at tt), so Cox = 3.9 e0 / TOXE = 8.325 fF/um2, and 9216 um2 of gate with 0.245 fF/um of overlap on each side of 1152 um of W gives 77.29 pF. With the extracted wiring from BOT and GATE to VSS (0.73 and 0.80 pF) the hand figure is 108.0 pF, or 6.60 fF/um2, 4.7% above the bench. An ngspice AC run of one 24/8 um finger at 1.2 V gives 1481.7 fF, 92% of its Cox W L, because inversion charge and poly depletion sit in series with the oxide. With that figure the sum of parts is 29.23 + 71.12 + 0.73 + 0.80 + 1.34 = 103.22 pF against the bench's 103.21 pF.
 
-The last term is the 1.34 pF of met4 over met3 that Magic counts between the plates under the capm (``miss:magic_met4_over_capm``). It is counted twice, so it raises the density by 1.3%. Without it the tile would give 103.1% of the study's density at tt, still above the row.
+The last term is the 1.34 pF of met4 over met3 that Magic counts between the plates under the capm (``miss:magic_met4_over_capm``). It is counted twice, so it raises the density by 1.3%. Without it the tile would give 103.2% of the study's density at tt, still above the row.
 
-The bottom plate measures 125.28 um square, 15695 um2. At the extraction's 34.54 aF/um2 of met3 over met1 its area alone gives 542 fF, and the extracted 591 fF adds its edge, 2.02% of the MiM's 29.23 pF by hand against 1.93% on the bench, whose divisor also holds the 1.34 pF counted twice. The extraction is made once at nominal, so ``cbottom_ff`` is the same at every corner while the MiM follows its cap corner, and ff_cold (cap low) gives the largest share, as for ``mim_tile`` (section 5.3).
+The bottom plate measures 125.28 um square, 15695 um2, of which 2255 um2 lie over the two met2 bands and the rest over met1. With a whole met1 shield, the extraction's 34.54 aF/um2 of met3 over met1 gave 542 fF for the plate's area alone, and the extracted 591 fF added its edge. The bands raise the extracted capacitance to 726 fF, about 60 aF more for each um2 of plate over met2, which is 2.48% of the MiM's 29.23 pF by hand against 2.37% on the bench, whose divisor also holds the 1.34 pF counted twice. The extraction is made once at nominal, so ``cbottom_ff`` is the same at every corner while the MiM follows its cap corner, and ff_cold (cap low) gives the largest share, as for ``mim_tile`` (section 5.3).
 
 13.3 Checks
 -----------
 
-``make check-rings`` finds the 48 moscap fingers inside the p-tap ring and the 36 MiM units over a closed shield. ``tests/test_decap_tile.py`` covers the generator: the choice's MiM and moscap sizes move both views, the gate area and total W equal the study's, a pin pitch that differs from the controller's fails, a missing or garbled choice fails, moscaps that do not share out over the units fail, and MiM spacings of 0.835 and 0.84 um fail and pass. A 1 x 2 tile passes the ring check in the same file.
+``make check-rings`` finds the 48 moscap fingers inside the p-tap ring and the 36 MiM units over a closed shield. ``tests/test_decap_tile.py`` covers the generator: the choice's MiM and moscap sizes move both views, the gate area and total W equal the study's, a pin pitch that differs from the controller's fails, a missing or garbled choice fails, moscaps that do not share out over the units fail, and MiM spacings of 0.835 and 0.84 um fail and pass. The same file covers the shield: a 1 x 2 tile with 1.5 um bands passes the ring check and fails it with the via1 of its left band removed, bands of 1.8 um and 1.805 um on that tile (whose ring starts 1.8 um inside the shield) pass and fail, and on the 6 x 6 tile met1 and met2 together cover the shield's outline, at least 1745 um2 of met1 move to met2 and no contact lies under a band. ``tests/test_shield.py`` covers the shared shield function on its own and in ``mim_tile``.

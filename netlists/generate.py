@@ -70,7 +70,8 @@ def mim_tile(p):
     lines = [".subckt mim_tile TOP BOT VSS"]
     for index in range(p["rows"] * p["columns"]):
         lines.append(f"XC{index + 1} TOP BOT {DEVICES['mim']} W={p['unit_w']} L={p['unit_l']}")
-    return "MiM units over a met1 shield tied to VSS", lines
+    shield = "a met1 and met2 shield" if p.get("shield_met2", 0) else "a met1 shield"
+    return f"MiM units over {shield} tied to VSS", lines
 
 
 def decap_tile(p):
@@ -81,7 +82,8 @@ def decap_tile(p):
         lines.append(f"XC{index + 1} TOP BOT {DEVICES['mim']} W={p['mim_w']:g} L={p['mim_l']:g}")
     width, fingers_a_row, rows = moscap(p)
     lines += fingers("MC", fingers_a_row * rows, "VSS", "GATE", "VSS", "VSS", "nfet", f"{width:g}", f"{p['mos_l']:g}")
-    return "nfet_01v8 moscaps under a met1 shield under MiM units", lines
+    shield = "a met1 and met2 shield" if p.get("shield_met2", 0) else "a met1 shield"
+    return f"nfet_01v8 moscaps under {shield} under MiM units", lines
 
 
 def inverter(name, out, inp, p, n_w, p_w):

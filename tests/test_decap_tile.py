@@ -51,7 +51,7 @@ def test_committed_choice_sizes():
 
 def test_choice_moves_both_views(tmp_path):
     p = dict(decap_tile.default_params(edited(tmp_path, mim_w=15.0, mim_l=12.0, mos_l=6.0, mos_w=5.0)),
-             rows=2, columns=3)
+             rows=2, columns=3, shield_met2=0.0)
     canvas = decap_tile.layout(p)
     assert capms(canvas) == [(15.0, 12.0)]
     nmos, _ = gates(canvas)
@@ -116,7 +116,7 @@ def test_odd_moscaps_a_unit_fail(tmp_path):
 
 @pytest.mark.parametrize("space, fails", [(0.835, True), (0.84, False)])
 def test_mim_spacing_rule(space, fails):
-    p = dict(decap_tile.default_params(), rows=1, columns=1, mim_space=space)
+    p = dict(decap_tile.default_params(), rows=1, columns=1, mim_space=space, shield_met2=0.0)
     if fails:
         with pytest.raises(TechError, match="capm.2a"):
             decap_tile.layout(p)
@@ -127,21 +127,60 @@ def test_mim_spacing_rule(space, fails):
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
+def small_tile(**more):
+    """A 1 x 2 tile, whose moscap ring starts 1.8 um inside the shield."""
+    return decap_tile.layout(dict(dict(decap_tile.default_params(), rows=1, columns=2, shield_met2=1.5), **more))
+
+
+def check(canvas, path):
+    canvas.write(str(path))
+    layout = rings.read_layout(str(path))
+    return rings.check_cell(layout, layout.top_cell(), [])
+
+
 def test_small_tile_passes_ring_and_shield_check(tmp_path):
-    path = str(tmp_path / "tile.gds")
-    decap_tile.layout(dict(decap_tile.default_params(), rows=1, columns=2)).write(path)
-    layout = rings.read_layout(path)
-    findings, summary = rings.check_cell(layout, layout.top_cell(), [])
+    findings, summary = check(small_tile(), tmp_path / "tile.gds")
     assert findings == [] and summary.endswith("4 nmos, 0 pmos, 2 mim checked")
 
 
-def test_moscap_stays_under_shield(tmp_path):
-    canvas = decap_tile.layout(dict(decap_tile.default_params(), rows=2, columns=2))
+def test_small_tile_band_without_via1_fails(tmp_path):
+    canvas = small_tile()
+    vias = canvas.cell.shapes(canvas.index("via"))
+    for shape in [shape for shape in vias.each() if shape.bbox().right <= round(1.5 / DBU)]:
+        vias.erase(shape)
+    findings, _ = check(canvas, tmp_path / "tile.gds")
+    assert len(findings) == 1 and findings[0].endswith("um2 of it over met2 with no via1 to the shield)")
+
+
+@pytest.mark.parametrize("band, fails", [(1.805, True), (1.8, False)])
+def test_band_over_moscap_ring_fails(band, fails):
+    if fails:
+        with pytest.raises(TechError, match="reach the moscap ring"):
+            small_tile(shield_met2=band)
+    else:
+        small_tile(shield_met2=band)
+
+
+def test_moscap_stays_under_met1(tmp_path):
+    canvas = decap_tile.layout(dict(decap_tile.default_params(), rows=2, columns=2, shield_met2=1.5))
     canvas.merge()
-    shield = canvas.region("met1")
     device = (canvas.region("poly") & canvas.region("diff")).merged()
-    assert (device - shield).is_empty()
-    assert isinstance(shield, kdb.Region)
+    assert (device - canvas.region("met1")).is_empty()
+    assert (canvas.region("mcon") & canvas.region("met2").overlapping(canvas.region("met3"))).is_empty()
+
+
+def test_tile_shield_on_met1_and_met2():
+    plain = decap_tile.layout(dict(decap_tile.default_params(), shield_met2=0.0))
+    tile = decap_tile.layout()
+    plain.merge()
+    tile.merge()
+    plate = plain.region("met3").bbox()
+    outline = kdb.Region(plate.enlarged(round(decap_tile.PARAMS["margin"] / DBU)))
+    assert (outline - tile.region("met1") - tile.region("met2")).is_empty()
+    moved = (plain.region("met1").area() - tile.region("met1").area()) * DBU ** 2
+    assert moved == pytest.approx(2 * (decap_tile.SHIELD_MET2 - 1.0) * 127.28)
+    assert moved >= 1745
+    assert (tile.region("mcon") & tile.region("met2").overlapping(tile.region("met3"))).is_empty()
 
 
 def test_committed_bench_is_current():

@@ -10,7 +10,7 @@ import klayout.db as kdb
 import pytest
 
 from tahlib.__main__ import main as build
-from tahlib.cells import CELLS
+from tahlib.cells import CELLS, build as build_cell
 from tahlib.checks.rings import main as check
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -59,7 +59,7 @@ def test_gap_past_one_micron_fails(cases, capsys, case, words):
     assert lines[-1] == "rings: FAIL"
 
 
-@pytest.mark.parametrize("case", ["shield_margin", "shield_strap"])
+@pytest.mark.parametrize("case", ["shield_margin", "shield_strap", "shield_two_layer"])
 def test_shield_passes(cases, capsys, case):
     code, lines = run(capsys, cases[case])
     assert code == 0, lines
@@ -79,6 +79,29 @@ def test_met2_under_plate_fails(cases, capsys):
     assert code == 1
     assert lines[0] == ("shield_met2_between: mim at (5.000, 5.000): shield missing "
                         "(4.000 um2 of met2 lies between the bottom plate and the met1 shield)")
+
+
+# ------------------------------------------------------------------------------
+# Shield on met1 and met2
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("case, area", [
+    ("shield_two_layer_island", "24.560"),
+    ("shield_two_layer_elsewhere", "33.156"),
+])
+def test_met2_band_without_via1_to_shield_fails(cases, capsys, case, area):
+    code, lines = run(capsys, cases[case])
+    assert code == 1
+    assert lines[0] == (f"{case}: mim at (5.000, 5.000): shield missing ({area} um2 of the bottom plate grown by "
+                        f"1 um is not over met1 or met2 joined to it through via1, {area} um2 of it over met2 "
+                        "with no via1 to the shield)")
+
+
+@pytest.mark.parametrize("case, area", [("shield_two_layer_short", "0.010"), ("shield_two_layer_gap", "0.031")])
+def test_gap_in_two_layer_shield_fails(cases, capsys, case, area):
+    code, lines = run(capsys, cases[case])
+    assert code == 1
+    assert lines[0] == (f"{case}: mim at (5.000, 5.000): shield missing ({area} um2 of the bottom plate grown by "
+                        "1 um is not over met1 or met2 joined to it through via1)")
 
 
 # ------------------------------------------------------------------------------
@@ -121,7 +144,7 @@ def test_own_subcell_checked(cases, capsys):
 def test_every_case_in_one_run(cases, capsys):
     code, lines = run(capsys, *cases.values())
     assert code == 1
-    assert len([line for line in lines if "missing (" in line]) == 15
+    assert len([line for line in lines if "missing (" in line]) == 19
     assert len([line for line in lines if line.endswith(" checked")]) == len(cases)
 
 
@@ -247,6 +270,43 @@ def test_built_cells_pass(capsys, tmp_path):
     assert code == 0, lines
     assert [line.split(":")[0] for line in lines[:-1]] == list(CELLS)
     assert lines[-1] == "rings: PASS"
+
+
+@pytest.fixture(scope="module")
+def tile(tmp_path_factory):
+    return build_cell("decap_tile").write(str(tmp_path_factory.mktemp("tile") / "decap_tile.gds"))
+
+
+def test_built_tile_shield_has_met2(tile, capsys):
+    layout = kdb.Layout()
+    layout.read(tile)
+    top = layout.top_cell()
+    met2 = kdb.Region(top.begin_shapes_rec(layout.find_layer(69, 20)))
+    plate = kdb.Region(top.begin_shapes_rec(layout.find_layer(70, 20)))
+    assert (met2 & plate).area() > 0
+    code, lines = run(capsys, tile)
+    assert code == 0, lines
+    assert lines[-2:] == ["decap_tile: 48 nmos, 0 pmos, 36 mim checked", "rings: PASS"]
+
+
+def test_built_tile_band_without_via1_fails(tile, capsys, tmp_path):
+    """The left band's via1 removed leaves the left column of units unshielded."""
+    layout = kdb.Layout()
+    layout.read(tile)
+    top = layout.top_cell()
+    met2 = kdb.Region(top.begin_shapes_rec(layout.find_layer(69, 20)))
+    band = min(met2.each(), key=lambda polygon: polygon.bbox().left).bbox()
+    vias = top.shapes(layout.find_layer(68, 44))
+    cut = kdb.Region(vias) - kdb.Region(band)
+    vias.clear()
+    vias.insert(cut)
+    path = str(tmp_path / "decap_tile.gds")
+    layout.write(path)
+    code, lines = run(capsys, path)
+    assert code == 1
+    missing = [line for line in lines if "shield missing" in line]
+    assert len(missing) == 6
+    assert all(line.endswith("of it over met2 with no via1 to the shield)") for line in missing)
 
 
 # ------------------------------------------------------------------------------

@@ -110,3 +110,33 @@ def test_garbled_results_fail_the_command(tmp_path, capsys):
     assert report.main(["--results", str(tmp_path / "study.json"), "--model", str(tmp_path / "model.json"),
                         "--out", str(tmp_path)]) == 1
     assert "sizing report" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Names that reStructuredText would read as references
+# ------------------------------------------------------------------------------
+def test_corner_names_come_out_as_literals(tmp_path):
+    report.write(results(), model(), tmp_path)
+    chosen = (tmp_path / "sizing_chosen.rst").read_text()
+    assert "``ff_-40C_1.98V_res_low_cap_low``, +13.2 mV, phase 0.75" in chosen
+    assert " ff_-40C" not in chosen
+    assert "``ss_cold``" in (tmp_path / "sizing_units.rst").read_text()
+    assert "``ss_cold`` (mA)" in (tmp_path / "sizing_sweep.rst").read_text()
+    assert "``tt_27C_1.80V_nom``" in (tmp_path / "sizing_supply.rst").read_text()
+
+
+def test_a_word_ending_in_an_underscore_becomes_a_literal():
+    text = report.table(["Row", "Note"], [["trim_", "ss_-40C, phase"], ["settle_cycles", "a__b"]])
+    lines = text.splitlines()
+    assert lines[3].split() == ["``trim_``", "``ss_-40C``,", "phase"]
+    assert lines[4].split() == ["settle_cycles", "a__b"]
+
+
+def test_a_literal_is_not_wrapped_again():
+    assert report.plain("``ss_-40C``, +1 mV") == "``ss_-40C``, +1 mV"
+
+
+def test_written_tables_parse_without_warnings(tmp_path):
+    from test_docs import problems
+    for path in report.write(results(), model(), tmp_path):
+        assert problems(path) == []

@@ -1,11 +1,13 @@
 # ==============================================================================
-# decap_tile.py : moscaps under a met1 shield under MiM units
+# decap_tile.py : moscaps under a VSS shield under MiM units
 # ==============================================================================
 import math
 
 from tahlib.cells import choice
 from tahlib.devices import mim, ring_around
 from tahlib.devices.mos import bar_contacts
+from tahlib.devices.ring import CLEARANCE, TAP_WIDTH
+from tahlib.devices.shield import shield as draw_shield
 from tahlib.draw import Canvas, Rect, bound, cut_array, fit
 from tahlib.tech import TechError, rule, snap
 
@@ -32,6 +34,7 @@ PAD = 0.32                # met1 and met2 over a spine's top, a via1 landing
 WIDE_SPACE = 0.28         # m1.3b, met1 wider than 3 um to other met1
 LINK = 4.00               # met4 link between neighbouring top plates
 LINK_OVERLAP = 0.50
+SHIELD_MET2 = 10.0        # met2 band along each side of the shield (um), for the regulator's met1 density
 
 
 def default_params(path=choice.CHOICE):
@@ -40,8 +43,8 @@ def default_params(path=choice.CHOICE):
     if decap["mos_count"] % decap["mim_count"]:
         raise choice.ChoiceError(f"{path}: {decap['mos_count']} moscaps do not share out over "
                                  f"{decap['mim_count']} MiM units")
-    return dict(PARAMS, mim_w=decap["mim_w"], mim_l=decap["mim_l"], mos_w=decap["mos_w"], mos_l=decap["mos_l"],
-                mos_per_mim=decap["mos_count"] // decap["mim_count"])
+    return dict(PARAMS, shield_met2=SHIELD_MET2, mim_w=decap["mim_w"], mim_l=decap["mim_l"], mos_w=decap["mos_w"],
+                mos_l=decap["mos_l"], mos_per_mim=decap["mos_count"] // decap["mim_count"])
 
 
 def moscap(p):
@@ -165,7 +168,8 @@ def draw(canvas, params, x=0.0, y=0.0):
                              snap(y + edge + row * pitch_y)))
     span = bound(unit.capm for unit in units)
     plate = canvas.rect("met3", span.grow(enclosure))
-    shield = canvas.rect("met1", plate.grow(p["margin"]))
+    cover = draw_shield(canvas, plate, p["margin"], p["shield_met2"])
+    shield = cover.outline
 
     # top plates joined across the gaps by links, rather than one met4 plane,
     # which would hold the regulator's met4 density above the kit's 60%
@@ -187,6 +191,13 @@ def draw(canvas, params, x=0.0, y=0.0):
     spines, block = _moscaps(canvas, p, span.cx, snap(pad_y + PAD))
     if block.y0 < shield.y0 or spines[0].x0 < shield.x0 or spines[1].x1 > shield.x1:
         raise TechError(f"the moscap rows ({block.width} x {block.height} um) do not fit under the shield")
+
+    # met2 bands clear of the p-tap ring and every contact inside it
+    ring = bound([block] + spines).grow(CLEARANCE + TAP_WIDTH)
+    if cover.bands and (cover.bands[0].x1 > ring.x0 + 1e-9 or cover.bands[1].x0 < ring.x1 - 1e-9):
+        raise TechError(f"shield bands of {p['shield_met2']} um reach the moscap ring")
+
+    # gate pads over the spines
     for spine in spines:
         area = Rect(spine.x0, pad_y, spine.x1, spine.y1)
         for left in fit(area.x0 + 0.06, area.x1 - 0.06, rule("mcon_size"), rule("mcon_space")):
@@ -201,7 +212,7 @@ def draw(canvas, params, x=0.0, y=0.0):
         "TOP": top,
         "BOT": Rect(plate.x0, span.y1, plate.x1, plate.y1),
         "GATE": gate,
-        "VSS": Rect(shield.x0, shield.y0, shield.x1, plate.y0),
+        "VSS": Rect(cover.met1.x0, shield.y0, cover.met1.x1, plate.y0),
     }
 
 

@@ -1,7 +1,8 @@
 # ==============================================================================
-# mim_tile.py : 2 x 2 MiM units over a met1 shield
+# mim_tile.py : 2 x 2 MiM units over a VSS shield
 # ==============================================================================
 from tahlib.devices import mim
+from tahlib.devices.shield import shield as draw_shield
 from tahlib.draw import Canvas, Rect, bound
 from tahlib.tech import rule, snap
 
@@ -12,6 +13,7 @@ PARAMS = {
     "rows":    2,
     "columns": 2,
     "margin":  1.0,       # shield beyond the bottom plate on every side (um)
+    "shield_met2": 0.0,   # met2 band along each side of the shield (um), 0 for met1 alone
 }
 
 PORTS = ["TOP", "BOT", "VSS"]
@@ -35,15 +37,15 @@ def draw(canvas, params=None, x=0.0, y=0.0):
     span = bound(unit.capm for unit in units)
 
     # plates and shield
-    # The shield is on met1 with no met2 above it, because met3 over met2
+    # The shield is met1 but for any met2 side bands, because met3 over met2
     # alone gives 5.9% of the MiM at high cap.
     top = canvas.rect("met4", span)
     plate = canvas.box("met3", span.x0 - TAB, span.y0 - enclosure, span.x1 + enclosure, span.y1 + enclosure)
-    shield = canvas.rect("met1", plate.grow(p["margin"]))
+    cover = draw_shield(canvas, plate, p["margin"], p["shield_met2"])
     return {
         "TOP": top,
         "BOT": Rect(plate.x0, plate.y0, span.x0 - enclosure, plate.y1),
-        "VSS": Rect(shield.x0, shield.y0, shield.x1, plate.y0),
+        "VSS": Rect(cover.met1.x0, cover.outline.y0, cover.met1.x1, plate.y0),
     }
 
 

@@ -10,7 +10,7 @@ import klayout.db as kdb
 from tahlib import tech
 
 KIT_PREFIX = "sky130_fd_"
-SHIELD_MARGIN = 1.0       # met1 beyond the MiM bottom plate (um)
+SHIELD_MARGIN = 1.0       # shield beyond the MiM bottom plate (um)
 GDS_HEADER = b"\x00\x06\x00\x02"
 KINDS = ("nmos", "pmos", "mim")
 ENTRY_KEYS = {"cell", "device", "at", "reason"}
@@ -228,20 +228,50 @@ def devices(shapes):
     return found
 
 
+def shield_net(shapes, grown):
+    """The met1 and met2 of the shield under grown, as (met1, met2).
+
+    The shield starts from the met1 polygon that covers most of grown and
+    takes in every met1 or met2 polygon over grown that is joined to it
+    through via1.  A met2 piece without via1 to it is an island that neither
+    LVS nor extraction ties to VSS, so it does not count."""
+    pieces1 = shapes["met1"].overlapping(grown)
+    pieces2 = shapes["met2"].overlapping(grown)
+    if pieces1.is_empty():
+        return kdb.Region(), kdb.Region()
+    seed = max(pieces1.each(), key=lambda polygon: (kdb.Region(polygon) & grown).area())
+    cuts = shapes["via"] & pieces1 & pieces2
+
+    # one via1 step at a time
+    met1, met2 = kdb.Region(seed), kdb.Region()
+    while True:
+        more2 = pieces2.overlapping(cuts & met1)
+        more1 = (met1 + pieces1.overlapping(cuts & more2)).merged()
+        if more2.count() == met2.count() and more1.count() == met1.count():
+            return met1, met2
+        met1, met2 = more1, more2
+
+
 def shield_finding(shapes, capm):
     """The plate is the capm grown by the met3 enclosure, so a met3 strap
     that leaves the tile needs no shield along its length."""
     if shapes["met3"].interacting(kdb.Region(capm)).is_empty():
         return "shield missing (no met3 bottom plate touches it)"
     plate = kdb.Region(capm).sized(shapes.units(tech.rule("met3_capm_enclosure")))
+    grown = plate.sized(shapes.units(SHIELD_MARGIN))
+    met1, met2 = shield_net(shapes, grown)
 
-    bare = plate.sized(shapes.units(SHIELD_MARGIN)) - shapes["met1"]
+    bare = grown - met1 - met2
     if not bare.is_empty():
         area = bare.area() * shapes.dbu ** 2
-        return (f"shield missing ({area:.3f} um2 of the bottom plate grown by {SHIELD_MARGIN:g} um "
-                "is not over met1)")
+        cover = "met1" if met2.is_empty() else "met1 or met2 joined to it through via1"
+        finding = f"{area:.3f} um2 of the bottom plate grown by {SHIELD_MARGIN:g} um is not over {cover}"
+        islands = bare & shapes["met2"]
+        if not met1.is_empty() and not islands.is_empty():
+            finding += f", {islands.area() * shapes.dbu ** 2:.3f} um2 of it over met2 with no via1 to the shield"
+        return f"shield missing ({finding})"
 
-    between = plate & shapes["met2"]
+    between = plate & (shapes["met2"] - met2)
     if not between.is_empty():
         area = between.area() * shapes.dbu ** 2
         return f"shield missing ({area:.3f} um2 of met2 lies between the bottom plate and the met1 shield)"

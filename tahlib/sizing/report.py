@@ -4,6 +4,7 @@
 import argparse
 import json
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -16,14 +17,34 @@ LIMITS = {"startup": "<= 48 cycles", "error": "+/-30 mV", "imax": "<= 40 mV", "i
 FIGURES = {"startup": "settle_cycles", "error": "error_mv", "imax": "droop_1ma_mv at 1.62 V",
            "idle_error": "idle error_mv", "iq": "iq_ua"}
 
+# A word that ends in one or two underscores before a space or punctuation is a
+# reference in reStructuredText (ss_-40C names a target ss), so such words are
+# written as literals.
+REFERENCE = re.compile(r"\w__?(?=$|[\s\-.,:;!?\\/'\")\]}>])")
+
 
 class ReportError(ValueError):
     """Results that cannot fill a table."""
 
 
+def literal(text):
+    return f"``{text}``"
+
+
+def plain(cell):
+    """Cell text in which no word reads as a reference."""
+    words = []
+    for word in str(cell).split(" "):
+        core = word.rstrip(",;")
+        if not core.startswith("``") and REFERENCE.search(core):
+            word = literal(core) + word[len(core):]
+        words.append(word)
+    return " ".join(words)
+
+
 def table(header, rows):
     """A reStructuredText simple table."""
-    cells = [list(map(str, header))] + [[str(cell) for cell in row] for row in rows]
+    cells = [[plain(cell) for cell in header]] + [[plain(cell) for cell in row] for row in rows]
     if any(len(row) != len(header) for row in cells):
         raise ReportError("a row has the wrong number of cells")
     widths = [max(len(row[index]) for row in cells) for index in range(len(header))]
@@ -42,20 +63,20 @@ def value(entry):
 
 def point(entry):
     where = entry["point"]
-    return f"{where['case']}, {where['offset_mv']:+g} mV, phase {where['phase']:g}"
+    return f"{literal(where['case'])}, {where['offset_mv']:+g} mV, phase {where['phase']:g}"
 
 
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
 def units_table(results):
-    rows = [[unit, entry["n"], entry["corner"], f"{1e3 * entry['current']:.3f}"]
+    rows = [[unit, entry["n"], literal(entry["corner"]), f"{1e3 * entry['current']:.3f}"]
             for unit, entry in results["units"].items()]
     return table(["Unit W/L (um)", "N", "Worst corner", "Model current (mA)"], rows)
 
 
 def fresh_table(results):
-    rows = [[corner, f"{1e3 * entry['model']:.4f}", f"{1e3 * entry['fresh']:.4f}",
+    rows = [[literal(corner), f"{1e3 * entry['model']:.4f}", f"{1e3 * entry['fresh']:.4f}",
              f"{100 * entry['difference']:+.4f}"] for corner, entry in results["fresh"].items()]
     return table(["Corner", "Model (mA)", "Fresh run (mA)", "Difference (%)"], rows)
 
@@ -108,7 +129,7 @@ def sweep_table(model, vref="1.2"):
                 raise ReportError(f"corner {corner} has no point at N = {size}")
             row.append(f"{1e3 * points[str(size)]:.3f}")
         rows.append(row)
-    return table(["N", *[f"{corner} (mA)" for corner in corners]], rows)
+    return table(["N", *[f"{literal(corner)} (mA)" for corner in corners]], rows)
 
 
 def fit_table(model):
@@ -116,7 +137,7 @@ def fit_table(model):
     for corner, by_vref in model["corners"].items():
         for vref, fit in by_vref.items():
             a2, a1, a0 = fit["coefficients"]
-            rows.append([corner, vref, f"{1e6 * a2:+.4f}", f"{1e6 * a1:+.3f}", f"{1e6 * a0:+.2f}",
+            rows.append([literal(corner), vref, f"{1e6 * a2:+.4f}", f"{1e6 * a1:+.3f}", f"{1e6 * a0:+.2f}",
                          f"{100 * fit['residual']:.2f}"])
     return table(["Corner", "VREF (V)", "a2 (uA)", "a1 (uA)", "a0 (uA)", "Largest residual (%)"], rows)
 
@@ -158,7 +179,7 @@ def supply_table(results):
     """Controller and comparator VIN current by condition, as the supply runs measured them."""
     data = results["supply"]
     keys = ["controller_ua_10mhz", "controller_ua_1mhz", "comparator_ua_10mhz", "comparator_ua_1mhz"]
-    rows = [[name, *[f"{entry[key]:.2f}" for key in keys], f"{max(entry['seconds'].values()):.0f}"]
+    rows = [[literal(name), *[f"{entry[key]:.2f}" for key in keys], f"{max(entry['seconds'].values()):.0f}"]
             for name, entry in data["conditions"].items()]
     return table(["Condition", "Controller 10 MHz (uA)", "Controller 1 MHz (uA)", "Comparator 10 MHz (uA)",
                   "Comparator 1 MHz (uA)", "Longest run (s)"], rows)

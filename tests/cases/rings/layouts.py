@@ -21,6 +21,10 @@ OPENING  = (0.35, 0.65)                 # break in the top side, between two con
 CAPM     = Rect(0.0, 0.0, 10.0, 10.0)
 PLATE    = 0.14                         # met3 beyond capm
 STRAP    = (10.14, 4.0, 30.0, 6.0)      # met3 leaving the plate to the right
+BAND     = 3.0                          # met2 along each side of a two-layer shield
+OVERLAP  = 1.0                          # met2 band over the met1 plane
+VIA      = 0.15
+NOTCH_Y  = 5.0                          # met1 pulled off the left band above this height
 
 
 # ------------------------------------------------------------------------------
@@ -86,6 +90,38 @@ def shield(canvas, margin, opening=False, layer="met1"):
         frame(canvas, layer, outer, Rect(4.0, 4.0, 6.0, 6.0))
     else:
         canvas.rect(layer, outer)
+
+
+def two_layer(canvas, joined=("left", "right"), short=0.0, slit=0.0, elsewhere=False):
+    """A met1 plane with met2 bands along its left and right edges.
+
+    joined names the bands whose overlap holds via1.  short pulls the left
+    band's top in from the grown plate's edge, and slit pulls the met1 plane
+    off the left band above NOTCH_Y, leaving a slit of that width.  With
+    elsewhere the right band's via1 land on a met1 strip apart from the plane.
+    """
+    canvas.rect("capm", CAPM)
+    plate = canvas.rect("met3", CAPM.grow(PLATE))
+    outer = plate.grow(1.0)
+    left = canvas.box("met2", outer.x0, outer.y0, outer.x0 + BAND, outer.y1 - short)
+    right = canvas.box("met2", outer.x1 - BAND, outer.y0, outer.x1, outer.y1)
+
+    # met1 plane, its left edge notched by slit
+    plane_x1 = right.x0 + (0.3 if elsewhere else OVERLAP)
+    if slit:
+        canvas.box("met1", left.x1 - OVERLAP, outer.y0, plane_x1, NOTCH_Y)
+        canvas.box("met1", left.x1 + slit, NOTCH_Y, plane_x1, outer.y1)
+    else:
+        canvas.box("met1", left.x1 - OVERLAP, outer.y0, plane_x1, outer.y1)
+    if elsewhere:
+        canvas.box("met1", right.x0 + 0.44, outer.y0, right.x0 + OVERLAP, outer.y1)
+
+    # via1 columns, below NOTCH_Y only
+    centres = {"left": left.x1 - OVERLAP / 2, "right": right.x0 + (0.72 if elsewhere else OVERLAP / 2)}
+    for side in joined:
+        for index in range(8):
+            x, y = centres[side], outer.y0 + 0.5 + index * 0.6
+            canvas.box("via", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
 def nested(canvas, child):
@@ -163,6 +199,28 @@ def shield_met2_between(canvas):
     canvas.box("met2", 4.0, 4.0, 6.0, 6.0)
 
 
+def shield_two_layer(canvas):
+    two_layer(canvas)
+
+
+def shield_two_layer_island(canvas):
+    """The right band's via1 removed."""
+    two_layer(canvas, joined=("left",))
+
+
+def shield_two_layer_elsewhere(canvas):
+    """The right band's via1 on met1 that is not the shield's."""
+    two_layer(canvas, elsewhere=True)
+
+
+def shield_two_layer_short(canvas):
+    two_layer(canvas, short=0.005)
+
+
+def shield_two_layer_gap(canvas):
+    two_layer(canvas, slit=0.005)
+
+
 def shield_strap(canvas):
     """A met3 strap runs from the plate far past the shield."""
     shield(canvas, 1.0)
@@ -203,7 +261,8 @@ def in_own_cell(canvas):
 CASES = {draw.__name__: draw for draw in (
     ring_pitch, licon_gap, mcon_gap, li_broken, met1_broken, tap_broken, no_ring,
     pmos_in_ptap, nmos_in_nwell, shield_margin, shield_short, shield_opening,
-    shield_met2_only, shield_met2_between, shield_strap,
+    shield_met2_only, shield_met2_between, shield_strap, shield_two_layer, shield_two_layer_island,
+    shield_two_layer_elsewhere, shield_two_layer_short, shield_two_layer_gap,
     in_kit_cell, in_own_cell, wide_ring, wide_pitch, wide_licon_gap, wide_mcon_gap,
 )}
 
