@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/rings_exceptions.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gds netlists views views-update ctrl test check-rings signoff tables crossings cases mc500 cosim sizing loop-cosim clean
+.PHONY: all build gds netlists views views-update ctrl test check-rings signoff tables crossings cases mc500 characterise characterise-mc cosim sizing loop-cosim clean
 
 all: build signoff
 
@@ -104,6 +104,63 @@ mc500: build
 	  $(PYTHON) benches/comparator/mc_stats.py build/signoff/comparator.sim.offset/spec/offset \
 	    doc/comparator_mc500_$$corner.rst --command "$(call MC500,$$corner)" || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Regulator characterisation, outside CI
+# ------------------------------------------------------------------------------
+# Every bench at each corner and both VIN ends at each clock of CLOCKS, then reg
+# over SAMPLES mismatch samples at 10 MHz.  Given CLOCKS, the target runs those
+# clocks without the Monte Carlo unless MC=yes, and characterise-mc runs it alone.
+CLOCKS        ?= 10.0 1.0 0.1
+SAMPLES       ?= 40
+MC            ?= $(if $(filter command line,$(origin CLOCKS)),no,yes)
+CORES         ?= $(shell nproc)
+CHARACTERISED := build/characterise
+COMMA         := ,
+
+CHARACTERISE = $(SIGNOFF) sim signoff/ldo.toml $(1) --corner tt,ss_hot,ss_cold,ff_cold --at fclk_mhz=$(2) --at vref=1.2 \
+  --at vdd=$(4) --samples $(3) --out $(CHARACTERISED)/$(1)_$(2)$(if $(filter-out 0,$(3)),_mc)
+
+# A clock's three benches run side by side on a third of the cores each, since
+# one bench's eight runs on every core would leave most of them idle in a
+# second wave.  signoff sim exits 1 where a figure misses its row's limit, which
+# the slower clocks do, so the tables alone judge whether a run gave its figures.
+define CHARACTERISE_CLOCKS
+for clock in $(CLOCKS); do \
+  running=; index=0; \
+  for bench in reg load idle; do \
+    share=$$(( $(CORES) / 3 + (index < $(CORES) % 3) )); [ $$share -gt 0 ] || share=1; \
+    command="$(call CHARACTERISE,$${bench},$$clock,0,1.62$(COMMA)1.98)"; \
+    echo "$$command -j $$share"; \
+    $$command -j $$share > $(CHARACTERISED)/$${bench}_$$clock.log 2>&1 & running="$$running $$!:$${bench}_$$clock"; \
+    set -- "$$@" "$$command"; index=$$((index + 1)); \
+  done; \
+  for job in $$running; do \
+    wait $${job%%:*} || echo "characterise: signoff sim exited $$? for $${job#*:}"; \
+  done; \
+done
+endef
+
+# The samples run at VIN 1.62 V, the error_mismatch row's point.  signoff sim
+# runs reg's rows without samples beside them, so the Monte Carlo also holds
+# the nominal run at each corner.
+define CHARACTERISE_MC
+command="$(call CHARACTERISE,reg,10.0,$(SAMPLES),1.62)"; \
+echo "$$command -j $(CORES)"; \
+$$command -j $(CORES) > $(CHARACTERISED)/reg_10.0_mc.log 2>&1 || echo "characterise: signoff sim exited $$? for reg_10.0_mc"; \
+set -- "$$@" "$$command"
+endef
+
+characterise: build
+	@mkdir -p $(CHARACTERISED); set --; \
+	$(CHARACTERISE_CLOCKS); \
+	$(if $(filter yes,$(MC)),$(CHARACTERISE_MC);) \
+	$(PYTHON) doc/characterise.py --out doc/tables "$$@"
+
+characterise-mc: build
+	@mkdir -p $(CHARACTERISED); set --; \
+	$(CHARACTERISE_MC); \
+	$(PYTHON) doc/characterise.py --out doc/tables "$$@"
 
 # Own probe cases, run outside CI
 cases: build/cases/models_ff.spice build/cases/models_ss.spice build/cases/models_tt.spice gds

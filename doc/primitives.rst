@@ -397,7 +397,7 @@ The figures of ``signoff run signoff/crossings/primitives_crossings.toml`` are l
 
 .. include:: tables/primitives_crossings_figures.rst
 
-Every row holds at every crossing. The power array is extracted with wire and contact resistance here too, and its least current is 1.308 mA at slow_cold. The decoupling tile gives 104.3 to 104.5% of the study's density and a bottom-plate share of at most 2.18% (slow_passives). The bottom-plate share is highest at slow_passives, 2.11% for the 2 x 2 tile and 2.07% for the 4 x 4 tile, where low MiM density meets nominal wiring as at ff_cold (section 5.3). With the met2 shield the 2 x 2 tile gave 5.24% there. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 65 s on 8 cores at commit ecef41b with the crossings configuration's change not yet committed, against 35 s at commit 8dbc9d8 before the power array and the tile. It ran again at commit 17e2b47, after the tile's top plates were joined by links in place of one plane, and every figure agreed with the earlier run within one unit of the table's last digit.
+Every row holds at every crossing. The power array is extracted with wire and contact resistance here too, and its least current is 1.308 mA at slow_cold. The decoupling tile, with the met2 bands of its shield (section 13.1), gives 104.4 to 104.7% of the study's density and a bottom-plate share of at most 2.68% (slow_passives). The bottom-plate share is highest at slow_passives, 2.11% for the 2 x 2 tile and 2.07% for the 4 x 4 tile, where low MiM density meets nominal wiring as at ff_cold (section 5.3). With the met2 shield the 2 x 2 tile gave 5.24% there. The leakage at fast_hot_high (0.232 nA) is also held in CI by the own corner ff_hot_high of section 1.2. ``make crossings`` ran this configuration and the comparator's in 65 s on 8 cores at commit ecef41b with the crossings configuration's change not yet committed, against 35 s at commit 8dbc9d8 before the power array and the tile. It ran again at commit 17e2b47, after the tile's top plates were joined by links in place of one plane, and every figure agreed with the earlier run within one unit of the table's last digit. The table above is that of ``make crossings`` at commit f50ed1b, run on two cores (``taskset -c 2,3``) beside other runs, which took 29.7 minutes with the regulator's crossings, and every figure but the decoupling tile's agreed with the run at commit 17e2b47 to the table's last digit.
 
 12 power_array
 ==============

@@ -11,7 +11,7 @@ make          # build every layout and netlist from source, then sign them off
 make test     # run the tests
 ```
 
-`make` creates a Python environment in `build/venv` on its first run, and `make test` comes after it, since some tests read the routed controller. `python -m tahlib build CELL` writes one layout to `build/gds/CELL.gds`, `make ctrl` places and routes the controller with OpenROAD-flow-scripts (`$FLOW_HOME`), `make cosim` runs it in ngspice through d_cosim, `make check-rings` runs the guard ring and MiM shield check over every built layout, `make tables` writes the datasheets' figure tables from the last sign-off run, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes their tables, `make mc500` runs the comparator's 500-sample offset Monte Carlo and writes its tables, `make cases` runs the project's own probe decks, `make sizing` runs the power array sizing study (`python -m tahlib.sizing`: DC sweeps, the loop model over its grid, the controller routed again at the chosen N, its supply current measured by `python -m tahlib.sizing.supply`, the choice confirmed, compared with a transistor-level d_cosim run, and its datasheet tables written), `make loop-cosim` runs the chosen regulator at transistor level with the controller in d_cosim, and `make clean` removes everything generated. The sizing study with its supply runs took about two hours on 6 cores (power array sizing datasheet, section 11) and does not run in CI.
+`make` creates a Python environment in `build/venv` on its first run, and `make test` comes after it, since some tests read the routed controller. `python -m tahlib build CELL` writes one layout to `build/gds/CELL.gds`, `make ctrl` places and routes the controller with OpenROAD-flow-scripts (`$FLOW_HOME`), `make cosim` runs it in ngspice through d_cosim, `make views` writes the regulator's LEF abstract to `build/views/` from its layout (`make views-update` copies it to `views/`), `make check-rings` runs the guard ring and MiM shield check over every built layout, `make tables` writes the datasheets' figure tables from the last sign-off run, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes their tables, `make mc500` runs the comparator's 500-sample offset Monte Carlo and writes its tables, `make cases` runs the project's own probe decks, `make sizing` runs the power array sizing study (`python -m tahlib.sizing`: DC sweeps, the loop model over its grid, the controller routed again at the chosen N, its supply current measured by `python -m tahlib.sizing.supply`, the choice confirmed, compared with a transistor-level d_cosim run, and its datasheet tables written), `make loop-cosim` runs the chosen regulator at transistor level with the controller in d_cosim, and `make clean` removes everything generated. The sizing study with its supply runs took about two hours on 6 cores (power array sizing datasheet, section 11) and does not run in CI.
 
 ## Required tools
 
@@ -38,5 +38,6 @@ A cell or block is signed off only where the last line of `signoff run signoff/N
 | `benches/` | ngspice decks that `signoff` runs, and the controller's co-simulation deck |
 | `rtl/`, `tb/`, `designs/`, `flow/` | the controller's Verilog, testbench, design description and flow set-up |
 | `signoff/` | configurations, locked limits and the pending list; `signoff/crossings/` holds the configurations that `make crossings` runs outside CI |
+| `views/` | the regulator's LEF abstract and behavioural Verilog model |
 | `doc/` | datasheets, their generated tables and the design review table; `doc/index.rst` lists every cell |
 | `tests/` | pytest tests and their inputs |
