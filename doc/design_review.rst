@@ -38,7 +38,7 @@ The design was reviewed once before any cell was drawn, and findings R1 to R12 c
    * - R6
      - serious
      - The regulator bench is split into ``reg``, ``load`` and ``idle``, CI runs the short form, the four configurations run side by side, and each run has a cost budget.
-     - ``.ci/run`` prints its wall time, and each datasheet records its runs' times. The regulator datasheet, section 6, gives each bench's cost a cycle at 10 MHz, 1 MHz and 100 kHz and CI's wall time, 2287 s on 8 cores at commit 41bad1f, against the 60-minute limit. One cycle costs more than the 3.5 s budget (``miss:ldo_cycle_cost``).
+     - ``.ci/run`` prints its wall time, and each datasheet records its runs' times. The regulator datasheet, section 6, gives each bench's cost a cycle at 10 MHz, 1 MHz and 100 kHz and CI's wall time with the planted fault, 3034 s on 8 cores at commit 1ab4ffe and 8050 s on two cores at commit f50ed1b, against the 60-minute limit, which the two-core run misses (``miss:ci_two_cores``). One cycle costs more than the 3.5 s budget (``miss:ldo_cycle_cost``).
    * - R7
      - serious
      - ``mim_tile`` is a 2 x 2 array over one shield with its unit spacing as a parameter, so that the fault ``cut_mim_spacing`` has a spacing to cut in release 1.
@@ -92,7 +92,7 @@ A second reading of the design and the specification, made without simulation, g
    * - R16
      - serious
      - The offset search spans +/-0.3 V in at least 15 steps, and the pair's sides have their own widths so that the half-width patch changes one side.
-     - comparator ``faults:half_width_input`` fails ``spec:offset_band`` in ``signoff run signoff/comparator.toml``, with an offset mean of 99.2 mV at tt, 112.6 mV at ss_hot and 86.3 mV at ff_cold, all inside the search range (which spans -0.3 to +0.31 V in 16 steps). ``tests/test_comparator_benches.py`` shows the search failing just past each end of its range. The ldo entry of the fault, which fails ``spec:error``, is written in ``signoff/ldo.toml`` and planted only at a release, and ``fault:half_width_input`` stays listed until CI can hold it (regulator datasheet, section 3.3).
+     - comparator ``faults:half_width_input`` fails ``spec:offset_band`` in ``signoff run signoff/comparator.toml``, with an offset mean of 99.2 mV at tt, 112.6 mV at ss_hot and 86.3 mV at ff_cold, all inside the search range (which spans -0.3 to +0.31 V in 16 steps). ``tests/test_comparator_benches.py`` shows the search failing just past each end of its range. The ldo entry of the fault fails the own row ``spec:error_tt`` in every CI run, with 81.01 mV against 40 mV at commit 1ab4ffe (regulator datasheet, section 3.3, and R33).
    * - R17
      - serious
      - The offset sigma is budgeted at 4.3 mV with a share for the latch, whose area is bought with width, and offset and delay are confirmed at ss, -40 C and 1.62 V.
@@ -139,3 +139,45 @@ The review of the release 1 cells gave R18, checked by hand on the kit's Magic c
      - minor
      - The unit's length is a lever beside its width, and the study weighs N against the controller's size and the cost a cycle.
      - The sizing study weighed three lengths (0.15, 0.18 and 0.20 um) at W 0.42 and 0.57 um. The 0.57/0.15 um unit reaches 1.3 mA at N = 40 but fails the loop grid, so N is 57; the controller grows to 119.68 x 60 um and its d_cosim cost a cycle is in the power array sizing datasheet, section 11. primitives ``spec:array_imax`` gives at least 1.308 mA at every corner and ``spec:array_leakage`` 0.47% of the bleed at ff, 100 C and 1.98 V on the extracted array (primitives datasheet, section 12).
+
+4 Findings of the regulator review
+==================================
+
+A review of the landed regulator at commit 416cc9b gave R32 to R35, from a clean-clone run of ``.ci/run``, short runs of the extracted ``reg`` deck with ngspice's own accounting and kit runs of single devices. A reading of the sections that they changed gave R36 to R45. R35 and R39 to R44 concern the bandgap and its primitives and are entered with them. The table below gives the others with their fix and what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30
+
+   * - Id
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - serious
+     - The kit's density rules are upper bounds on the finished block's outline, and the decoupling tile's met1 shield alone covered 58.5% of it, which held met1 at 65.3% against 60%. The shield is drawn on met1 and met2 joined by via1, with 2291 um2 of it on met2, and every layer is kept at least one point under its bound.
+     - ldo ``drc``: ``signoff run signoff/ldo.toml`` at commit f50ed1b in CI passes every density rule, with met1 at 57.03%, met2 11.75%, met3 58.99% and met4 57.38% (regulator datasheet, section 3.2, with each layer's area by part from ``python -m tahlib.layers``). primitives ``spec:tile_bottom_parasitic``: ``signoff run signoff/primitives.toml`` at commit f50ed1b in CI gives 2.12% to 2.68% (ff_cold) against 5% and a density of 104.4% to 104.6% of the study's, and ``make crossings`` at the same commit at most 2.68% (slow_passives). The 4 x 4 MiM row gives 1.64% to 2.07%, as before. ``tests/test_layers.py`` checks the per-part areas on a built layout.
+   * - R33
+     - serious
+     - The half-width fault targets the own binding row ``error_tt``, which holds the locked error limits at tt alone, while the locked row ``error`` still runs at every corner. The fault is planted in every CI run.
+     - ldo ``faults:half_width_input``: ``signoff run signoff/ldo.toml`` at commit f50ed1b in the two-core CI run: the planted copy gives 81.01 mV against at most 40 mV and never settles, and ``.ci/run`` prints what caught each fault. The fault's build took 8 s and the fault check 832 s (regulator datasheet, section 3.3).
+   * - R34
+     - serious
+     - The regulator's cost is held in throughput. A cycle's cost is measured alone and side by side with ngspice's own accounting, CI's wall time is measured on 8 cores and on two with ``taskset -c 0,1``, and a larger maximum step is kept only where every figure of ``reg``, ``load`` and ``idle`` at tt and ff_cold agrees with the hundredth-period run.
+     - ``benches/ldo/agree.py`` and ``benches/ldo/anatomy.py`` with ``tests/test_ldo_agree.py`` and ``tests/test_ldo_anatomy.py``. A 50th of the period failed the agreement rule at ``load`` ff_cold (9 of 104 decisions and the droop by 2.6 mV) and a 25th at ``idle`` ff_cold (0.103 mV), so the step stays a hundredth (regulator datasheet, section 5.6). ``.ci/run`` on clean clones took 3034 s on 8 cores at commit 1ab4ffe and 8050 s on two cores at commit f50ed1b, both with the fault (regulator datasheet, section 6.5); the two-core run misses 60 minutes (``miss:ci_two_cores``).
+   * - R36
+     - serious
+     - A shield is closed when the union of its met1 and met2 covers every grown plate and every piece is joined through via1 to the tile's VSS. ``mim_tile`` takes its met2 share as a parameter, so the regulator's tiles stay its instances and ``cut_mim_spacing`` still takes its spacing from ``mim_tile``.
+     - ``tests/test_ring_check.py`` and ``tests/test_shield.py``: the two-layer tile as drawn passes, and a met2 piece whose via1 is removed, a met2 piece elsewhere, a short and a gap in the union under a plate each fail (``tests/cases/rings/layouts.py``). ``make check-rings`` passes on every built cell in CI at commit f50ed1b, the regulator's 36 MiM units among them. ldo ``faults:cut_mim_spacing`` and primitives ``faults:cut_mim_spacing``: at commit f50ed1b in CI the regulator's copy fails drc on 60 capm.2a violations and the primitives copy on 4 in ``mim_tile``.
+   * - R37
+     - serious
+     - The budget is kept in regulator cycles at measured throughput, the fault targets one run at tt, and ``ldo_ref`` waits until the measured CI with the fault, plus its 768 cycles at the measured throughput, comes to at most 50 minutes on 8 cores. The cycle's anatomy is measured.
+     - Regulator datasheet, sections 6.3 to 6.5. CI with the fault took 3034 s on 8 cores at commit 1ab4ffe, past 45 minutes, because the fault's single run follows the benches (``miss:ci_fault_eight_cores``), so ``ldo_ref`` is not filed.
+   * - R38
+     - minor
+     - The two-layer shield is used, and a larger outline would only add margin: at the area row's 30000 um2 the met1 shield alone would still give 60.3%.
+     - ldo ``drc`` with density, as in R32. The outline stays 27691 um2, the bounding box of the parts.
+   * - R45
+     - minor
+     - The throughput of side-by-side runs is measured, and the regulator's layout checks are counted as drc, lvs, pex and the faults.
+     - Regulator datasheet, section 6.4. A copy of ``reg`` at tt costs 7.61 s a cycle alone, 7.77 to 8.67 s with 6 to 8 runs on the machine and 8.05 to 8.26 s as one of 8 copies on a quiet machine, so 8 side-by-side runs give 7.5 times the throughput of one, not the 2.2 of the earlier estimate. The regulator's layout checks in CI are drc, lvs, pex and the five faults.

@@ -40,12 +40,12 @@ decap_tile          6 x 6 MiM units of 20 x 20 um over 48     16370.12     TOP B
                     moscap fingers of 24/8 um
 ==================  ========================================  ===========  ==============================  =================  =======
 
-The regulator is laid out whole from these cells, the comparator and the routed controller, and signed off in ``signoff/ldo.toml`` for DRC, LVS, extraction, area and the rows of its three benches, which run the extracted block from reset at four corners. Its area and verdict are those of ``signoff run signoff/ldo.toml`` at commit 41bad1f: every binding row is met at every corner, and the verdict is SIGNOFF OPEN because met1 covers 65.3% of the block against the kit's density bound of 60% (regulator datasheet, section 3.2).
+The regulator is laid out whole from these cells, the comparator and the routed controller, and signed off in ``signoff/ldo.toml`` for DRC, LVS, extraction, area and the rows of its three benches, which run the extracted block from reset at four corners. Its area and verdict are those of ``signoff run signoff/ldo.toml`` at commit f50ed1b in CI: every binding row is met at every corner, every layer's density is under the kit's bound, and the verdict is SIGNOFF PASS (regulator datasheet, section 3). The block is handed over with its LEF abstract ``views/ldo.lef`` and its behavioural model ``views/ldo.v``.
 
 ==================  ========================================  ===========  ==============================  =================  =======
 Cell                Size                                      Area (um2)   Pins                            Configuration      Verdict
 ==================  ========================================  ===========  ==============================  =================  =======
-ldo                 power_array, decap_tile, comparator and   27691.04     VIN VSS VREF VREG CLK RST_N     ldo                OPEN
+ldo                 power_array, decap_tile, comparator and   27691.04     VIN VSS VREF VREG CLK RST_N     ldo                PASS
                     the 57-bit controller
 ==================  ========================================  ===========  ==============================  =================  =======
 
@@ -60,7 +60,7 @@ The datasheets give each cell's design, parameters, pins, figures at every corne
 - `Comparator datasheet <comparator.rst>`_: the StrongARM comparator, its sizing, Monte Carlo over 500 samples, crossings and planted fault.
 - `Controller datasheet <ldo_ctrl.rst>`_: the thermometer controller of release 2 (``ldo_ctrl``, placed and routed on sky130_fd_sc_hd, SIGNOFF PASS in ``signoff run signoff/ldo_ctrl.toml``).
 - `Power array sizing datasheet <sizing.rst>`_: the study of release 2 that chose the regulator's unit switch, N, the direct switch, the bleed and C, with its DC model, loop model, grid, transistor-level comparison and costs.
-- `Regulator datasheet <ldo.rst>`_: the regulator's design, floorplan, pins and layout sign-off, with its density and planted faults, its benches and figures at every corner, the loop model beside the extracted runs, and its costs.
+- `Regulator datasheet <ldo.rst>`_: the regulator's design, floorplan, pins, LEF abstract and behavioural model, its layout sign-off with the density of every layer and the planted faults, its benches and figures at every corner and crossing, the loop model and the OpenFASoC generator's example beside it, and its costs and throughput.
 - `Design review table <design_review.rst>`_: the findings of the design reviews and what covers each.
 
 The figure tables of the datasheets are written by ``doc/tables.py`` from signoff's ``values.csv`` and ``report.json`` (``make tables``, and ``make crossings`` for the crossings), and each names the command and commit that made it.
@@ -74,26 +74,26 @@ The pending list (``signoff/pending``) holds the open items below for release 1.
 Row                                    Reason
 =====================================  ==================================================================
 miss:magic_met4_over_capm              the kit's Magic extraction counts met4 over met3 under the capm
-fault:half_width_input                 caught on the comparator; its regulator entry is planted only at a release
 =====================================  ==================================================================
 
 4 Open rows of release 2
 ========================
 
-The pending list holds the open items below for the regulator, each with its figure, after ``signoff run signoff/ldo.toml`` at commit 41bad1f.
+The pending list holds the open items below for the regulator, each with its figure, after ``signoff run signoff/ldo.toml`` at commit f50ed1b, which ends in SIGNOFF PASS.
 
 =====================================  ==================================================================
 Row                                    Reason
 =====================================  ==================================================================
-ldo:drc:ldo/density                    met1 covers 65.3% of the block against the kit's bound of 60%
-fault:half_width_input                 the regulator entry runs spec:error at four corners, too long for CI
-miss:ldo_ripple                        stretch row: 99.3 mV at ff_cold against 60 mV
+miss:ldo_ripple                        stretch row: 99.1 mV at ff_cold against 60 mV
 miss:ldo_ripple_slow_clock             stretch row: 238 mV at 100 kHz against 60 mV
 miss:ldo_undershoot                    stretch row: 1089 mV at ff_cold against 300 mV
-miss:ldo_idle_error_tight              own stretch row: 53.2 mV at ff_cold against 40 mV
-miss:ldo_cycle_cost                    one extracted cycle costs more than the 3.5 s budget
+miss:ldo_idle_error_tight              own stretch row: 53.1 mV at ff_cold against 40 mV
+miss:ldo_cycle_cost                    one extracted cycle costs 7.6 s alone against the 3.5 s budget
+miss:ci_fault_eight_cores              CI with the fault took 3034 s on 8 cores against 45 minutes
+miss:ci_two_cores                      CI took 8050 s on two cores against 60 minutes
+miss:ldo_load_step_sensitivity         load at ff_cold moves 2.6 mV when the step is halved
+miss:ldo_model_phase                   the behavioural model's limit cycle runs two cycles behind
 miss:vlnggen_wide_ports                ngspice's d_cosim shim misreads output bits from 32 up
 miss:ngspice_missing_library           ngspice runs a deck whose d_cosim library is missing and exits 0
-views:ldo                              the regulator's LEF and behavioural model
 run:ldo_monte_carlo                    the regulator's 40-sample Monte Carlo, outside CI
 =====================================  ==================================================================

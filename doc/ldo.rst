@@ -73,51 +73,80 @@ CLK     met3   input      loop clock, comparator and controller, right edge
 RST_N   met3   input      asynchronous reset, active low, right edge
 ======  =====  =========  ===========================================================
 
+2.1 Abstract
+------------
+
+The abstract ``views/ldo.lef`` is written from the built layout by ``python -m tahlib.views.lef build/gds/ldo.gds views/ldo.lef`` (``make views-update``). ``make build`` writes a fresh copy to ``build/views/ldo.lef``, and the sign-off's ``rebuilt`` check requires the committed file to equal it, while its ``lef`` check judges the abstract against the layout. The macro is a CLASS BLOCK of 127.28 x 217.56 um, the layout's prBoundary. Each pin's port is the pin shape under its label in the top cell, on the layer of the table above. VIN and VSS have USE POWER and GROUND, CLK has USE CLOCK, and VREF and VREG have USE ANALOG. All other metal on li1 and met1 to met5 is obstruction, with gaps under 2 um filled, in 882 rectangles. CLK, RST_N and VREF are reached at the 1 um stubs of their tracks on the right edge.
+
+2.2 Behavioural model
+---------------------
+
+``views/ldo.v`` is an event-level model of the regulator for a digital designer's simulation, with the block's own ports. VIN, VSS, VREF and VREG are real ports in volts, and CLK and RST_N are logic. It runs the controller's RTL (``rtl/ldo_ctrl.v``) behind an ideal comparator that decides on the rising edge of CLK, high when VREG is above VREF plus the parameter OFFSET. VREG is one node, integrated in Heun steps of at most 5 ns from the units on, the direct switch, the bleed of 184 kOhm, a compliant load (ILOAD and VKNEE, and ``iload`` at run time) and the capacitance on VREG. The unit current and the capacitance are tables from the sizing study at tt, 27 C and VIN 1.8 V, with the unit's table in 25 mV steps, because coarser steps changed the limit cycle. The model holds no corner but tt, no comparator delay or noise, no supply current and no wiring.
+
+``tests/test_ldo_model.py`` runs the model in Icarus in the ``reg`` bench's case (tt, 10 MHz, 0.5 mA, from reset) with OFFSET at 2.35 mV, the extracted comparator's trip point at tt (comparator datasheet), against the extracted run's 96 decisions and cycle means in ``tests/fixtures/ldo_model/reg_tt_100.txt``. That run is the ``reg`` run at tt of section 5.6 with the comparator's output saved. The comparison is listed below.
+
+=====================================  ============  ============
+Figure                                 Model         Extracted
+=====================================  ============  ============
+settle_cycles                          26            26
+decisions alike, cycles 1 to 29        29 of 29
+decisions alike, cycles 30 to 96       39 of 67
+high decisions, cycles 65 to 96        0.500         0.500
+error_mv, cycles 64 to 96              -1.70         -1.42
+ripple_mv, cycles 64 to 96             76.9          74.6
+=====================================  ============  ============
+
+From cycle 30 the model runs the extracted run's 10-cycle limit cycle two cycles behind it, so only 68 of the 96 decisions match, and the test that wants all 96 is kept as an expected failure (``miss:ldo_model_phase``). The test requires the settle cycles within 2, every decision alike to the extracted settle cycle, each cycle mean to then within 30 mV, the share of high decisions in the window within 2 of 32, the error within 10 mV and the ripple within 30%. Three planted copies of the model fail it: the comparator's sense inverted (never settles), the unit current doubled (settles in 20 cycles, ripple 226 mV) and halved (settles in 32 cycles). The model follows the extracted run only with OFFSET between 2.05 and 2.95 mV; at 0 it settles in 22 cycles.
+
 3 Sign-off
 ==========
 
 3.1 Results
 -----------
 
-The results of ``signoff run signoff/ldo.toml`` at commit 41bad1f, the run of ``.ci/run`` on a clean clone (section 6.3), are listed below.
+The results of ``signoff run signoff/ldo.toml`` at commit f50ed1b, in the run of ``.ci/run`` on a clean clone restricted to two cores (section 6.5), are listed below.
 
 =========  =========  ==============================================================================
 Check      Result     Figures
 =========  =========  ==============================================================================
-drc        open       no violation of the kit's KLayout deck or of Magic's full rules; one density rule missed (section 3.2)
+drc        pass       no violation of the kit's KLayout deck or of Magic's full rules, and no density rule missed (section 3.2)
 lvs        pass       1589 devices and 6 ports match
-pex        pass       4482 fF of wiring capacitance
+pex        pass       4616 fF of wiring capacitance
+lef        pass       6 pins, every piece of metal under a pin or an obstruction, 127.28 by 217.56 um (section 2.1)
+rebuilt    pass       ``views/ldo.lef`` equals the abstract that the build wrote
 spec       pass       every binding row at every corner (section 4); four stretch rows missed and one met
-faults     pass       4 of 4 caught; half_width_input is planted only at a release (section 3.3)
+faults     pass       5 of 5 caught (section 3.3)
 lock       pass
 =========  =========  ==============================================================================
 
-The verdict is SIGNOFF OPEN, for the density row alone. ``make check-rings`` in the same CI run found 198 NMOS and 84 PMOS drawn by tahlib inside closed rings and the 36 MiM units over a closed shield. The met3 bar that joins the tile's bottom plate to VREG leaves the plate and runs to the array without a shield under it, which the check allows because it takes the plate from the capm (R22).
+The verdict is SIGNOFF PASS. ``make check-rings`` in the same CI run found 198 NMOS and 84 PMOS drawn by tahlib inside closed rings and the 36 MiM units over a closed shield of met1 and met2. The met3 bar that joins the tile's bottom plate to VREG leaves the plate and runs to the array without a shield under it, which the check allows because it takes the plate from the capm (R22).
 
 3.2 Density
 -----------
 
-The block is a finished tile, so its configuration sets ``density = true``. The kit's density deck holds only upper bounds: the clear area of li1 and met1 to met4 must be at least 40% of the block's outline, and that of met5 at least 24%. Fill can therefore only make a density worse. The densities of ``signoff run signoff/ldo.toml`` at commit 41bad1f, from the density deck's log, are listed below.
+The block is a finished tile, so its configuration sets ``density = true``. The kit's density deck holds only upper bounds: the clear area of li1 and met1 to met4 must be at least 40% of the block's outline, and that of met5 at least 24%. Fill can therefore only make a density worse, and every layer is kept at least one point under its bound. The area of each layer by part, from the built layout, is listed below. ``python -m tahlib.layers build/gds/ldo.gds`` printed it at commit f50ed1b; a part's column is the merged area of its own cell, routing is what the block's top cell draws, and the block's column merges them all, so overlaps count once.
 
-=======  ========  ===========  ======
-Layer    Density   Upper bound  Result
-=======  ========  ===========  ======
-li1      8.6%      60%          pass
-met1     65.3%     60%          fail
-met2     2.6%      60%          pass
-met3     59.0%     60%          pass
-met4     57.4%     60%          pass
-met5     3.9%      76%          pass
-=======  ========  ===========  ======
+=======  ==========  ===========  ==========  ==========  =======  ========  ========  ===========
+Layer    Tile        Array        Comparator  Controller  Routing  Block     Density   Upper bound
+=======  ==========  ===========  ==========  ==========  =======  ========  ========  ===========
+li1      1171.6      222.3        78.8        895.2       0.0      2367.8    8.55%     60%
+met1     13941.6     323.9        111.1       1296.3      147.7    15792.6   57.03%    60%
+met2     2579.1      140.1        65.6        299.7       174.6    3254.1    11.75%    60%
+met3     15695.1     99.8         28.3        99.9        426.8    16334.3   58.99%    60%
+met4     14640.0     389.0        9.6         608.7       263.1    15889.9   57.38%    60%
+met5     0.0         0.0          0.0         529.9       555.3    1084.7    3.92%     76%
+=======  ==========  ===========  ==========  ==========  =======  ========  ========  ===========
 
-The met1 rule is not met by the block as drawn. The tile's shield must cover every MiM unit grown by the met3 enclosure and 1 um more, with no opening, which is 127.28 x 127.28 um (16200 um2). With the controller's 1296 um2 and the 435 um2 of the array and the comparator, the block's met1 covers 18084 um2 where KLayout merges the parts' overlaps, which is 60% only of an outline of 30140 um2 or more, 140 um2 past the area row's 30000 um2. The controller's met1 fell from 1503 um2 to 1296 um2 when it became a count (controller datasheet, section 1), which took the figure from 66.1% at commit 17e2b47 to 65.3%. The levers left are a larger outline up to the area row together with at least 84 um2 of the block's met1 moved to another layer (18000 um2 is 60% of 30000 um2), the shield's layer (on met2 the bottom plate's parasitic share is 5.9% against the 5% row, primitives datasheet, section 5.3), an open shield, which the ring check refuses, and fewer MiM units, which gives up the sizing study's C. None of them has been drawn and run, so the row ``ldo:drc:ldo/density`` of ``signoff/pending`` holds the figure without calling it out of reach.
+Areas are in um2 and densities are of the 27691 um2 outline. The same densities, to the second decimal, are those of the density deck's log in ``signoff run signoff/ldo.toml`` at commit f50ed1b in the two-core CI run (section 6.5), which passes every density rule.
 
-The met3 and met4 densities are close to their bound. met3 is almost all the tile's bottom plate (15695 um2). The first layout had one met4 plane over the tile's top plates and gave 61.0% of met4, so the tile's top plates are joined by links across the gaps, which leaves out 985 um2 of met4 (primitives datasheet, section 13).
+The tile's shield must cover every MiM unit grown by the met3 enclosure and 1 um more, with no opening, which is 127.28 x 127.28 um (16200 um2). Drawn on met1 alone it held the block's met1 at 65.3% at commit 41bad1f, and at the area row's 30000 um2 it would still be 60.3%, so a larger outline could not serve alone. The shield is now drawn on met1 and met2 (primitives datasheet, section 13): the outer 10 um along its left and right edges are met2, over the met1 plane by 1 um with three columns of via1, which moves 2291 um2 of it to met2 and takes the block's met1 to 57.03%. The bands are kept narrow because met3 over met2 gives about three times the capacitance of met3 over met1, and the tile's bottom-plate share ``spec:tile_bottom_parasitic`` rises from 2.18% to 2.68% at its worst corner, ff_cold, against 5%. The ring and shield check counts a met2 piece only when via1 joins it to the met1 shield (section 3.1).
+
+met3 and met4 are close to their bounds, at 1.01 and 2.62 points under them. met3 is almost all the tile's bottom plate (15695 um2). The first layout had one met4 plane over the tile's top plates and gave 61.0% of met4, so the tile's top plates are joined by links across the gaps, which leaves out 985 um2 of met4 (primitives datasheet, section 13). The block's outline is not enlarged, because it is the bounding box of its parts, and a larger outline within the area row would add margin only by adding empty area.
 
 3.3 Planted faults
 ------------------
 
-Each fault is a patch that signoff plants in a copy of the project before it builds the copy again. The faults of the regulator are listed below with what caught each in ``signoff run signoff/ldo.toml`` at commit 41bad1f.
+Each fault is a patch that signoff plants in a copy of the project before it builds the copy again. The faults of the regulator are listed below with what caught each in ``signoff run signoff/ldo.toml`` at commit f50ed1b in the two-core CI run.
 
 ==================  ===============================================================  ===================================================
 Fault               Patch                                                            Caught by
@@ -127,21 +156,10 @@ vreg_vin_short      a met4 bridge from the VREG strap to the VIN strap in       
 open_unit_gate      the via1 of the CTRL40 unit's gate left out in ``switch_array``  lvs: 627 nets in the layout against 626
 cut_mim_spacing     MiM spacing of 0.8 um in ``decap_tile``, under capm.2a           drc: 60 capm.2a violations
 deleted_guard_ring  the tile's p-tap ring drawn into a scratch canvas                ``make check-rings RINGS=build/gds/ldo.gds``: ring missing
-half_width_input    one side of the comparator's input pair at half width            spec:error, planted only at a release (below)
+half_width_input    one side of the comparator's input pair at half width            ``spec:error_tt``: 81.01 mV against at most 40 mV
 ==================  ===============================================================  ===================================================
 
-The fault half_width_input halves one side of the comparator's input pair, which gives the comparator an offset of 86 to 113 mV over the corners (comparator datasheet), and its entry must fail ``spec:error``. signoff plants it in a copy and runs the error row's ``reg`` bench at the four corners one after another, after the benches of the clean run. To measure that, a copy of ``signoff/ldo.toml`` with the entry not limited to a release was run with ``signoff run ... --only faults`` at commit 41bad1f (the copy is not kept), with two other runs on the machine. The planted copy's runs are listed below.
-
-=======  ===========  =============  ===============  ===============
-Corner   error_mv     settle_cycles  Transient time   Finished (UTC)
-=======  ===========  =============  ===============  ===============
-ss_hot   90.70        never          711 s            03:58
-tt       81.01        never          710 s            04:10
-ss_cold  70.07        never          688 s            04:22
-ff_cold  65.02        never          666 s            04:33
-=======  ===========  =============  ===============  ===============
-
-The error row fails at every corner, by 25 to 51 mV past its limit of 40 mV, and the four runs took 47 minutes from the patch to the last. After the 35.5 minutes of the clean benches in CI that would take CI to about 85 minutes, past its limit of 60, so the entry is planted only at a release (``release = true``), and ``fault:half_width_input`` stays in ``signoff/pending`` until CI can hold it. The comparator's own entry of the same fault is caught in CI by ``spec:offset_band``.
+The fault half_width_input halves one side of the comparator's input pair, which gives the comparator an offset of 86 to 113 mV over the corners (comparator datasheet). signoff runs a fault's row at each of the row's corners one after another, after the clean benches, and the locked row ``error`` runs at four corners, which took 47 minutes at commit 41bad1f. The fault therefore targets the own binding row ``error_tt``, which holds the error row's limits of -40 to 40 mV at tt alone, while the locked row still runs at every corner. At tt both rows give -1.42 mV on the clean design. In the two-core CI run the planted copy gave ``error_tt: 81.0099 mV (at least -40, at most 40) at tt``, the figure that ``.ci/run`` now prints for each fault, and never settled. Its build, ``make netlists gds``, took 8 s, because neither target remakes the controller's place and route, and the whole fault check took 832 s with the copy's extraction and one ``reg`` run. The comparator's own entry of the same fault is caught by ``spec:offset_band``.
 
 4 Specification
 ===============
@@ -161,31 +179,32 @@ idle     no load to 96                                   ``iq_ua`` and ``error_m
 
 Each deck writes VREG, VREF, the VIN current and RST_N, and ``benches/ldo/post.py`` prints the figures with the functions of the sizing study's loop model (``tahlib/sizing/figures.py``), so that both are measured alike. Cycles are counted from RST_N's crossing of half its level. A cycle's mean is taken over one whole period, and ``settle_cycles`` is the first cycle after which the 8-cycle running mean stays within 40 mV of VREF to the end; a run that never settles prints one more than its cycles. The script fails the run when VREG falls below -0.3 V, when the waveform ends before the bench's cycles, and on a missing, short or garbled waveform file (``tests/test_ldo_post.py``).
 
-The transient's maximum step is a hundredth of the clock period, and the clock source's edges are breakpoints. The simulator options are KLU and trtol = 1 (section 5.5).
+The transient's maximum step is a hundredth of the clock period (section 5.6), and the clock source's edges are breakpoints. The simulator options are KLU and trtol = 1 (section 5.5).
 
 4.2 Figures
 -----------
 
-The figures of ``signoff run signoff/ldo.toml`` at commit 41bad1f are listed below with each row's worst value and its margin. Every binding row is met at every corner.
+The figures of ``signoff run signoff/ldo.toml`` at commit f50ed1b, in the two-core CI run (section 6.5), are listed below with each row's worst value and its margin. Every binding row is met at every corner.
 
 =====================  =================  =============  =======  =======  =======  =======  ===================  =========
 Row                    Limit              Point          tt       ss_hot   ss_cold  ff_cold  Worst                Margin
 =====================  =================  =============  =======  =======  =======  =======  ===================  =========
-imax (droop)           at most 40 mV      VIN 1.62 V     4.77     -2.51    -2.30    -2.30    4.77 mV, tt          35.2 mV
+imax (droop)           at most 40 mV      VIN 1.62 V     4.77     -2.51    -2.30    -7.40    4.77 mV, tt          35.2 mV
 error                  -40 to 40 mV                      -1.42    6.45     -1.74    -15.42   -15.42 mV, ff_cold   24.6 mV
-error_mismatch         -40 to 40 mV       VIN 1.62 V     -1.30                               6.04 mV, sample 2    34.0 mV
-                                          sample 1 to 3  6.04
+error_tt               -40 to 40 mV                      -1.42                               -1.42 mV, tt         38.6 mV
+error_mismatch         -40 to 40 mV       VIN 1.62 V     -1.30                               6.05 mV, sample 2    34.0 mV
+                                          sample 1 to 3  6.05
                                                          5.76
 iq                     at most 60 uA                     14.44    12.88    9.95     14.96    14.96 uA, ff_cold    45.0 uA
 startup                at most 64 cycles                 26       29       32       21       32, ss_cold          32 cycles
-idle_error             -40 to 150 mV                     35.57    17.49    21.22    53.16    17.49 mV, ss_hot     57.5 mV
+idle_error             -40 to 150 mV                     35.41    17.51    21.35    53.06    17.51 mV, ss_hot     57.5 mV
 area                   at most 30000 um2                                                     27691 um2            2309 um2
-ripple (s)             at most 60 mV                     74.69    12.38    11.23    99.26    99.26 mV, ff_cold    missed
-ripple_slow_clock (s)  at most 60 mV      1 MHz          190.87                              238.01 mV, 100 kHz   missed
-                                          100 kHz        238.01
-undershoot (s)         at most 300 mV     VIN 1.62 V     1073.94  1030.28  1042.99  1088.92  1088.92 mV, ff_cold  missed
+ripple (s)             at most 60 mV                     74.61    12.36    11.23    99.14    99.14 mV, ff_cold    missed
+ripple_slow_clock (s)  at most 60 mV      1 MHz          190.76                              238.00 mV, 100 kHz   missed
+                                          100 kHz        238.00
+undershoot (s)         at most 300 mV     VIN 1.62 V     1073.94  1030.26  1042.98  1088.84  1088.84 mV, ff_cold  missed
 error_1v5 (s)          -40 to 40 mV       VIN 1.5 V               1.57                       1.57 mV, ss_hot      38.4 mV
-idle_error_tight (s)   -40 to 40 mV                      35.57    17.49    21.22    53.16    53.16 mV, ff_cold    missed
+idle_error_tight (s)   -40 to 40 mV                      35.41    17.51    21.35    53.06    53.06 mV, ff_cold    missed
 =====================  =================  =============  =======  =======  =======  =======  ===================  =========
 
 (s) marks a stretch row. The error rows are in mV, iq in uA and startup in cycles. Each corner runs at its own VIN (tt 1.8 V, ss_hot and ss_cold 1.62 V, ff_cold 1.98 V) unless the point names another, and every row runs at VREF 1.2 V and 10 MHz unless it names another clock. The mismatch samples are signoff's fixed-seed samples 1 to 3 at tt.
@@ -194,17 +213,17 @@ The table that ``make tables`` writes from the same run gives every value with t
 
 .. include:: tables/ldo_figures.rst
 
-In the ``load`` bench at ss_cold and VIN 1.62 V, where the array carries least, the running mean reaches VREF only at about cycle 48 of the 1 mA start: the cycle means of cycles 45 to 48 are 86, 48, 21 and 1 mV below VREF, so the droop window opens just as the loop settles. When the load falls to 0.1 mA at cycle 64, VREG rises to about 380 mV above VREF, within 40 mV of VIN at 1.62 V, and stays there until the load returns at cycle 88, because the controller takes off one unit a cycle and the 24 cycles at 0.1 mA remove fewer units than 0.9 mA had added. No row limits that overshoot.
+In the ``load`` bench at ss_cold and VIN 1.62 V, where the array carries least, the running mean reached VREF only at about cycle 48 of the 1 mA start at commit 41bad1f: the cycle means of cycles 45 to 48 are 86, 48, 21 and 1 mV below VREF, so the droop window opens just as the loop settles. When the load falls to 0.1 mA at cycle 64, VREG rises to about 380 mV above VREF, within 40 mV of VIN at 1.62 V, and stays there until the load returns at cycle 88, because the controller takes off one unit a cycle and the 24 cycles at 0.1 mA remove fewer units than 0.9 mA had added. No row limits that overshoot. The droop at ff_cold moved from -2.30 mV at commit 41bad1f to -7.40 mV with the two-layer shield, and the same run at half the step gives -4.81 mV (section 5.6).
 
 4.3 Stretch rows not met
 ------------------------
 
 Four stretch rows miss, each listed in ``signoff/pending`` with its figure.
 
-- ripple (``miss:ldo_ripple``): at ss_hot and ss_cold, at VIN 1.62 V, the limit cycle at 0.5 mA has a period of two cycles, one unit on and then off, and VREG moves 11 to 12 mV. At tt and ff_cold, at VIN 1.8 and 1.98 V, a unit carries more and the limit cycle spans several units and cycles (10 cycles at tt, 4 at ff_cold), and VREG swings 74.7 and 99.3 mV peak to peak. Smaller units with a larger N, a larger C or a faster clock would each lower a unit's step a cycle.
-- ripple_slow_clock (``miss:ldo_ripple_slow_clock``): at 1 MHz and 100 kHz a unit or the direct switch acts for a whole cycle of 1 or 10 us against the same 100 pF, so VREG moves by 190.9 and 238.0 mV a cycle at tt. Regulation is specified at 10 MHz, and these figures are characterisation.
+- ripple (``miss:ldo_ripple``): at ss_hot and ss_cold, at VIN 1.62 V, the limit cycle at 0.5 mA has a period of two cycles, one unit on and then off, and VREG moves 11 to 12 mV. At tt and ff_cold, at VIN 1.8 and 1.98 V, a unit carries more and the limit cycle spans several units and cycles (10 cycles at tt, 4 at ff_cold), and VREG swings 74.6 and 99.1 mV peak to peak. Smaller units with a larger N, a larger C or a faster clock would each lower a unit's step a cycle.
+- ripple_slow_clock (``miss:ldo_ripple_slow_clock``): at 1 MHz and 100 kHz a unit or the direct switch acts for a whole cycle of 1 or 10 us against the same 100 pF, so VREG moves by 190.8 and 238.0 mV a cycle at tt. Regulation is specified at 10 MHz, and these figures are characterisation.
 - undershoot (``miss:ldo_undershoot``): after 24 cycles at 0.1 mA the count has fallen by 24 units, and the step back to 1 mA finds too few units on. The block's own capacitance of about 100 pF loses 0.9 mA for 100 ns, about 0.9 V, in the first cycle, and the controller adds one unit a cycle, so VREG falls to the compliant load's knee, 0.11 to 0.17 V, before the array catches up. Finding R11 of the design review table expects the row to stay unmet at about 100 pF. A larger step on a large error, such as a coarse and a fine array, would be the lever, and it changes the topology.
-- idle_error_tight (``miss:ldo_idle_error_tight``): with no load the limit cycle is one-sided. A low decision turns on the direct switch and a unit, which lift VREG, and only the bleed brings it down again, one pulse every 12 cycles at tt (section 5.2). At ff_cold a unit's step is largest, and the error is 53.2 mV against the stretch limit of 40 mV. The binding row idle_error (-40 to 150 mV) holds with 57.5 mV of margin at its worst corner.
+- idle_error_tight (``miss:ldo_idle_error_tight``): with no load the limit cycle is one-sided. A low decision turns on the direct switch and a unit, which lift VREG, and only the bleed brings it down again, one pulse every 12 cycles at tt (section 5.2). At ff_cold a unit's step is largest, and the error is 53.1 mV against the stretch limit of 40 mV. The binding row idle_error (-40 to 150 mV) holds with 57.5 mV of margin at its worst corner.
 
 4.4 Slower clocks
 -----------------
@@ -224,6 +243,48 @@ iq_ua           14.44       8.16        7.90
 ==============  ==========  ==========  ==========
 
 At 0.5 mA the loop's mean sits 83 to 90 mV under VREF at the slower clocks, outside the band of 40 mV, so ``settle_cycles`` prints one more than the run's 96 cycles. With no load the one-sided limit cycle lifts VREG 172 and 204 mV above VREF, past the +150 mV that the own idle_error row allows at 10 MHz. iq falls with the clock, because the controller's and the comparator's shares scale with it.
+
+4.5 Crossings
+-------------
+
+``make crossings`` runs the regulator's shortest bench, ``idle``, at the five crossings of the specification's ranges through ``signoff/crossings/ldo_crossings.toml``, whose rows repeat the limits of iq and idle_error at each crossing's own VIN. The figures of ``signoff run signoff/crossings/ldo_crossings.toml`` at commit f50ed1b are listed below.
+
+.. include:: tables/ldo_crossings_figures.rst
+
+Both rows hold at every crossing, and the run ends in SIGNOFF PASS. The idle error is largest at fast_passives (62.1 mV, ff at 1.98 V and 27 C with res and cap high), 87.9 mV inside the row's +150 mV, where a unit's step is large and the high-res bleed brings VREG down most slowly. It is 9 mV above the ff_cold figure of the sign-off corners, so the own stretch row ``idle_error_tight`` would also miss there. iq is highest at slow_passives (15.28 uA), where the low-res bleed draws most. The five runs took 1651 s on two cores beside other runs.
+
+4.6 Characterisation
+--------------------
+
+``make characterise`` runs each bench at every corner and at both ends of VIN, 1.62 and 1.98 V, with VREF at 1.2 V and clocks of 10 MHz, 1 MHz and 100 kHz, one ``signoff sim signoff/ldo.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --at fclk_mhz=F --at vref=1.2 --at vdd=1.62,1.98 --samples 0`` for each bench and clock. It then runs ``reg`` at 10 MHz and VIN 1.62 V over 40 fixed-seed mismatch samples at each corner (``make characterise-mc``). ``doc/characterise.py`` writes one table for each bench and clock from the run's values.csv, with the command and the commit in its first line, and fails where a corner, a VIN end, a figure or a sample is missing or a value cannot be read. Its mismatch table names the sample with the least margin at each corner. ``make characterise CLOCKS=10.0`` runs one clock alone.
+
+The 24 runs at 10 MHz took 55 minutes on six cores (``taskset -c 2-7``), 286 minutes of transient time in all, at commit f50ed1b with the characterisation target not yet committed. Where a point is that of a sign-off row, the figures equal those of section 4.2. The figures of ``reg`` at 10 MHz are listed below.
+
+.. include:: tables/ldo_characterise_reg_10mhz.rst
+
+The figures of ``load`` at 10 MHz are listed below.
+
+.. include:: tables/ldo_characterise_load_10mhz.rst
+
+The figures of ``idle`` at 10 MHz are listed below.
+
+.. include:: tables/ldo_characterise_idle_10mhz.rst
+
+Every binding row's limit holds at both VIN ends. At VIN 1.98 V each unit carries more current, so the ripple at 0.5 mA rises to 85 to 148 mV and the idle error to 45 to 65 mV. The error at 0.5 mA is most negative at tt and 1.98 V (-19.69 mV), and the idle error largest at ss_hot and 1.98 V (65.25 mV).
+
+The 24 runs at 1 MHz took 59 minutes on the same six cores, started at commit cd62dc2 with this datasheet's edits uncommitted, and their tables were written at commit 1ab4ffe, which changed no design file. Regulation is specified at 10 MHz, and ``signoff sim`` exits 1 at 1 MHz because figures there pass the 10 MHz rows' limits. The figures of ``reg`` at 1 MHz are listed below.
+
+.. include:: tables/ldo_characterise_reg_1mhz.rst
+
+The figures of ``load`` at 1 MHz are listed below.
+
+.. include:: tables/ldo_characterise_load_1mhz.rst
+
+The figures of ``idle`` at 1 MHz are listed below.
+
+.. include:: tables/ldo_characterise_idle_1mhz.rst
+
+At 1 MHz a unit or the direct switch acts for a whole microsecond, and at VIN 1.98 V each unit carries more, so ``reg`` never settles at tt, ss_cold and ff_cold at 1.98 V, with errors of -55 to -155 mV and ripples of 250 to 390 mV, while at 1.62 V it settles in 23 to 29 cycles. The idle error is 80 to 290 mV and the droop at 1 mA 4.7 to 66 mV. The 100 kHz part and the 40-sample Monte Carlo have not been run, and ``run:ldo_monte_carlo`` stays in ``signoff/pending``.
 
 5 Comparisons
 =============
@@ -298,6 +359,58 @@ The figures agree within 3 uV and the settle cycles are the same, so the figures
 
 With ngspice's default trtol of 7, the extracted regulator's comparator decided VREG low with VREG 50 to 200 mV above VREF at the maximum step of 1 ns, which gave an idle error of about +194 mV in the first runs, made with the earlier controller. ``tests/cases/comparator/decision_step.toml`` runs the extracted comparator alone with the regulator's clock, edges and step, its input held above VREF 1.2 V, and counts the cycles of 19 that decide low. At trtol = 7 it decided low in 19 of 19 cycles at 1.25 to 1.346 V and in 6 of 19 at 1.4 V at tt. With trtol = 1, ``signoff sim tests/cases/comparator/decision_step.toml step --corner tt`` at commit 41bad1f decides high in every cycle at each of its six inputs from 1.21 to 1.5 V. Earlier probes, whose decks are not kept, found that trtol of 2 and 3, gear alone and chgtol = 1e-15 still decided wrongly or cost more, and that chgtol = 1e-16 and gear with trtol = 1 decided correctly with more time points. ``signoff/ldo.toml`` therefore sets ``klu trtol=1``, which costs about a third more time points a cycle.
 
+5.6 Larger maximum steps
+------------------------
+
+A larger maximum step is kept only where every figure of ``reg``, ``load`` and ``idle`` at tt and ff_cold agrees with the run at a hundredth of the period: the settle cycles exactly, every mV figure within 0.1 mV, iq within 0.1 uA, and the comparator's decision at every falling edge of CLK after the release (96 in ``reg`` and ``idle``, 104 in ``load``) the same. The runs were copies of the decks in the run folders of ``signoff sim signoff/ldo.toml BENCH --corner tt,ff_cold --samples 0`` (``load`` at VIN 1.62 V), with the layout and netlists of commit f50ed1b, edited to set ``divisions``, to save CLK and the comparator's output (``wrdata cmp.dat v(CLK) v(xdut.cmp)``) and to print ngspice's whole accounting (``rusage all``). ``python3 benches/ldo/agree.py BENCH REFERENCE CANDIDATE`` compared each pair. The twelve runs went eight side by side with the tests beside them, so their times compare only with each other. The figures are listed below.
+
+=======  =======  =============  ==========  ==========  ==================  ===================
+Bench    Corner   Figure         T / 100     T / 50      Decisions alike     Time a cycle
+=======  =======  =============  ==========  ==========  ==================  ===================
+reg      tt       settle_cycles  26          26          96 of 96            8.20 s, 6.79 s
+                  error_mv       -1.4241     -1.4195
+                  ripple_mv      74.6103     74.6119
+reg      ff_cold  settle_cycles  21          21          96 of 96            8.49 s, 7.37 s
+                  error_mv       -15.4181    -15.4204
+                  ripple_mv      99.1431     99.1382
+idle     tt       error_mv       35.4109     35.4207     96 of 96            6.76 s, 5.29 s
+                  iq_ua          14.4382     14.4375
+idle     ff_cold  error_mv       53.0562     53.0765     96 of 96            6.99 s, 5.44 s
+                  iq_ua          14.9631     14.9694
+load     tt       droop_1ma_mv   4.7737      4.7740      104 of 104          8.28 s, 7.07 s
+                  undershoot_mv  1073.94     1073.94
+load     ff_cold  droop_1ma_mv   -7.4032     -4.7683     95 of 104           8.68 s, 7.54 s
+                  undershoot_mv  1088.84     1110.16
+=======  =======  =============  ==========  ==========  ==================  ===================
+
+A fiftieth of the period cut the transient time by 13 to 22% and agreed in five of the six cases, but in ``load`` at ff_cold the comparator decided otherwise in cycles 39, 40, 43 to 46, 51, 52 and 65, and the droop moved by 2.6 mV and the undershoot by 21 mV. The first decision that differs comes in cycle 39 of the 1 mA start, and from there the two runs follow different limit cycles. A 25th of the period, run in the same way on the layout of commit 416cc9b (met1 shield, decks not kept), agreed on ``idle`` at tt but moved ``idle``'s error at ff_cold from 53.1634 to 53.2667 mV, 0.103 mV, with every decision alike. Neither step is kept, and the benches stay at a hundredth of the period.
+
+The hundredth-period run of ``load`` at ff_cold is itself not settled to the rule's tolerance. The same deck at a two-hundredth of the period, run in the same way (1066 s of transient time), decided otherwise in cycles 51 and 52 and gave a droop of -4.81 mV against -7.40 mV, with the same undershoot of 1088.84 mV, so that figure is known to about 2.6 mV, against a margin of more than 40 mV to its limit. The rule still rejects the fiftieth-period step, because it compares with the run that CI makes, and the spread is listed as ``miss:ldo_load_step_sensitivity``.
+
+5.7 The OpenFASoC generator
+----------------------------
+
+The regulator follows the cell-based style of the OpenFASoC digital LDO generator (OpenFASoC: Digital LDO Generator, November 2022). The generator's published example and this block are set side by side below on the points that the example states. The example's figures are those its log prints for a maximum load of 1 mA on its sky130hvl platform; the example names no process corner.
+
+=====================================  ====================================  ==============================================
+Point                                  OpenFASoC example                     ldo
+=====================================  ====================================  ==============================================
+devices and supply                     sky130hvl cells, 3.3 V devices,       pfet_01v8 switches, VIN 1.62 to 1.98 V,
+                                       VREG 1.8 V                            VREG 1.2 V
+array for 1 mA                         13 power transistors                  57 units of 0.42/0.18 um and one direct switch,
+                                                                             1.308 mA at ss_cold (primitives datasheet,
+                                                                             section 12)
+controller                             shift register, one bit a switch      count of units on with a decoder (section 1.1)
+output capacitance                     5 capacitor cells of 984 fF           about 100 pF, MiM over moscaps (section 1.1)
+area                                   2637 um2, the generator's estimate    27691 um2 drawn, against the area row of
+                                                                             30000 um2
+simulation                             with parasitics, several output       extracted, 4 corners at their VIN ends, 3
+                                       capacitances, 100 kHz to 10 MHz       mismatch samples, 100 kHz to 10 MHz at tt
+                                                                             (section 4)
+=====================================  ====================================  ==============================================
+
+The array is four times larger because its 1.8 V switches have only 0.42 V from VIN to VREG at VIN 1.62 V and must carry 1 mA at ss and -40 C. The capacitance that the sizing study chose is twenty times the example's, and the tile takes 59% of the block's area.
+
 6 Costs
 =======
 
@@ -316,7 +429,7 @@ four planted faults, side by side                      23 s
 whole run without benches                              38 s
 =====================================================  ==========
 
-The times above are those of a run at commit 17e2b47 with the machine otherwise idle and with no benches. In CI at commit 41bad1f the regulator's lvs took 10 s and pex 9 s, the four layout faults 26 s, and drc 865 s, because its Magic and density steps shared the cores with the benches' eight ngspice runs.
+The times above are those of a run at commit 17e2b47 with the machine otherwise idle and with no benches. In CI at commit 41bad1f the regulator's lvs took 10 s and pex 9 s, the four layout faults 26 s, and drc 865 s, because its Magic and density steps shared the cores with the benches' eight ngspice runs. In CI with the fault, lvs and pex took 10 s each and drc 902 s on 8 cores at commit 1ab4ffe, and 12 s, 12 s and 757 s on two cores at commit f50ed1b, and the five faults took 713 s and 832 s, almost all of it the half-width fault's ``reg`` run.
 
 6.2 A cycle at each clock
 -------------------------
@@ -335,7 +448,64 @@ The figures in brackets are the time points a cycle. The maximum step of a hundr
 
 The first ``reg`` deck of 20 cycles cost 14.0 s a cycle with KLU at commit 17e2b47, when the controller held its word in 57 registers (3863 transistors) and ngspice ran at its default trtol. The controller's count (1286 transistors) brought the cost down, and trtol = 1 added about a third more time points (section 5.5).
 
-6.3 CI
+6.3 Anatomy of a cycle
+----------------------
+
+``python3 benches/ldo/anatomy.py reg FOLDER`` reads a run's waveform and ngspice's own accounting (``rusage all``) and sorts the accepted time points of the settled window by their place in the cycle. The ``reg`` run at tt below is the one run alone in section 6.4 (a copy of the deck of ``signoff sim signoff/ldo.toml reg --corner tt`` with the layout and netlists of commit f50ed1b). The extracted netlist holds 1566 transistors, 36 MiM units and 5876 wiring capacitors.
+
+=========================================  ============  ==============================================
+Quantity                                   Value         Note
+=========================================  ============  ==============================================
+transient time                             744.3 s       97.8 cycles, 7.61 s a cycle
+time points                                24304         20089 accepted, 4215 rejected
+time points a cycle                        248.5
+accepted points a cycle, cycles 64 to 96   211.8
+  5 ns after the rising edge               55.8          the comparator resets, regenerates and latches
+  5 ns after the falling edge              65.7          the controller's registers and decoder switch
+  between the edges (90 ns)                90.3          one each maximum step of 1 ns
+Newton iterations                          96768         3.98 a time point
+time an iteration                          7.69 ms
+  device evaluation                        75.5%         ngspice's load time
+  factorisation                            10.3%         KLU
+  solution                                 2.2%
+  truncation error                         4.7%
+=========================================  ============  ==============================================
+
+The edges hold 121.5 of the 211.8 accepted points a cycle in 10 of its 100 ns, and the maximum step sets the other 90.3, so a larger step can save at most about 40% of the points, fewer of the iterations, and changes the decisions (section 5.6). A cycle's time is the time points it needs, four Newton iterations each, and three quarters of every iteration is the evaluation of the transistor models, so the cost a cycle follows the transistor count and the edges' points more than the solver. The points between the edges were checked by hand: 90 ns at one point a ns gives 90, and the fiftieth-period runs of section 5.6 gave 44.9 to 46.3.
+
+6.4 Throughput
+--------------
+
+ngspice's transient time is the elapsed time of the analysis, so it grows when a run shares its core, and a run's cost a cycle depends on how many runs share the machine. The ``reg`` run at tt was copied N times, each copy to its own folder, and the copies were started together with ``benches/ldo/anatomy.py`` reading each one's accounting. Every copy made the same 24304 time points and 96768 iterations, so the table below compares time alone. The cycles a second are those of the whole machine. The copies of 2 and 4 ran on cores of their own (``taskset``) while other runs used the rest of the machine, and the table names them.
+
+==========================================================  ================  ==============  ===============
+Runs                                                        Runs on machine   Time a cycle    Cycles a second
+==========================================================  ================  ==============  ===============
+one copy alone                                              1                 7.61 s          0.13
+2 copies, beside the two-core CI and two crossing runs      6                 7.77 to 7.87 s
+4 copies, beside the same four runs                         8                 8.36 to 8.67 s
+8 copies alone                                              8                 8.05 to 8.26 s  0.98
+the 12 runs of section 5.6, with the tests                  12                8.20 s
+CI on 8 cores, the regulator's 18 bench runs                8 and the tests   7.90 s average  0.80
+CI on two cores, the same 18 runs                           2                 7.09 s average  0.27
+==========================================================  ================  ==============  ===============
+
+Runs side by side on cores of their own cost only 2 to 14% more a cycle than a run alone, so the machine's throughput grows almost with its cores, and 8 copies side by side on a quiet machine give 7.5 times the cycles of one (0.98 against 0.13 a second). The two-core figure is CI's own: the 18 runs of 1760 cycles took 12482 s of transient time and 6482 s of wall time. At 7.6 s a cycle alone, a cycle costs about 7.6 core-seconds however the runs are arranged, and the project's budget of 3.5 s a cycle is missed by a factor of 2.2 (``miss:ldo_cycle_cost``). Section 6.3 gives where the time goes.
+
+6.5 CI
 ------
 
-``.ci/run`` passed on a clean clone of commit 41bad1f, with ``../shared`` beside it and an empty HOME, in 2287 s of wall time on this 8-core machine: 825 tests, SIGNOFF PASS for primitives, comparator and ldo_ctrl, and SIGNOFF OPEN for ldo with only its listed density row open. The regulator's sign-off started first, and its benches ran from 03:06:15 to 03:41:44, 35.5 minutes in three waves of 8, 8 and 2 runs, while the tests took 513 s at a lower priority beside them. The project's budget for the regulator's benches is 135 core-minutes and 25 minutes of wall time, with CI within 60 minutes. The 18 runs took 13313 s of transient time, 222 core-minutes, and 35.5 minutes of wall time, so CI keeps 22 minutes of the 60-minute limit but the benches take 1.6 times their core budget. The budget counted four runs for the fault half_width_input, which signoff runs one corner after another after the benches (section 3.3), and which CI therefore does not hold.
+``.ci/run`` starts the regulator's sign-off first, and its other configurations and the tests at a lower priority beside it. Below 8 cores it runs the regulator's sign-off alone first, so that each run has a core to itself. The runs of ``.ci/run`` on clean clones, with ``../shared`` beside them and an empty HOME, are listed below.
+
+==============================  ===============  ============  ==================  ===========  =========
+Run                             Commit           CI wall time  Regulator sign-off  Benches      Fault
+==============================  ===============  ============  ==================  ===========  =========
+8 cores, no fault               416cc9b          1987 s                            1833 s       release only
+8 cores, with the fault         1ab4ffe          3034 s        2925 s              2211 s       713 s   
+two cores (taskset -c 0,1)      416cc9b          6905 s                            6720 s       release only
+two cores, with the fault       f50ed1b          8050 s        7315 s              6482 s       832 s
+==============================  ===============  ============  ==================  ===========  =========
+
+On 8 cores CI took 3034 s at commit 1ab4ffe, within its limit of 60 minutes and past the 45 minutes set for CI with the fault. Every configuration but the primitives' passed, and CI printed what caught each planted fault, ``spec:error_tt: 81.0099 mV`` for the half-width input among them. The regulator's 18 bench runs went in three waves of 8, 8 and 2 and took 2211 s, with the tests (583 s, 1011 passed and one expected failure) and the other configurations beside the first wave, and its drc took 902 s beside them. signoff then ran the fault's ``reg`` run at tt alone, 713 s with its build and extraction, while seven cores stood idle. The critical path is the benches' 13912 s of transient time spread over 8 cores (29 minutes packed perfectly), the fault's single run of about 12 minutes after them and the build, so CI with the fault cannot end within 45 minutes on 8 cores at the present cost a cycle however the runs are arranged. A ninth worker (``-j 9``) would put the 18 runs in two waves in place of three, which was not measured. ``miss:ci_fault_eight_cores`` holds the figure, and ``ldo_ref`` is not filed, because the measured CI with the fault already passes the 50 minutes that it would need before its own runs.
+
+On two cores CI took 8050 s at commit f50ed1b, against 60 minutes. The regulator's sign-off took 7315 s alone on both cores, its drc 757 s beside the benches, and then the tests (392 s, 995 passed and one expected failure), the comparator's sign-off (606 s), the primitives' (284 s) and the controller's (228 s) ran side by side. Every configuration but the primitives' passed. The primitives' ended in SIGNOFF OPEN with only the rows of the pnp array and the resistor ladder open, which are listed until phase 2 builds them. The regulator's 1760 bench cycles and the fault's 98 need at least 118 minutes on two cores at 7.6 s a cycle, so CI on two cores cannot end within 60 minutes until a cycle is about 2.3 times cheaper or the benches run fewer cycles for the same windows. The measured step sizes failed the agreement rule (section 5.6), and the levers not yet tried are one start-up a corner that the three schedules follow in turn, and a smaller transistor count in the extracted netlist, in which the controller's 1286 transistors are 82% of the 1566. ``miss:ci_two_cores`` holds the figure.
