@@ -528,7 +528,7 @@ The 6 x 6 tile measures 127.28 um by 128.615 um, and the sign-off run reports ``
 
 The ``tile`` bench (``benches/primitives/tile.sp``, written by ``benches/primitives/tile.py`` from the tile's layout and the choice) drives BOT and GATE together at 1.2 V with 1 MHz and holds TOP and VSS at AC ground. It prints the capacitance ``c_ff``, its density over the tile's bounding box, and the study's density at the same corner, which the deck computes from one MiM unit and four 8 x 8 um moscaps at the study's pitch of 21.5 um. The row ``tile_density`` holds the ratio at 100% or more. A second AC run drives BOT alone, so that the VSS source carries the bottom plate's capacitance to the shield (``cbottom_ff``) and the TOP source the MiM's (``cmim_ff``). The row ``tile_bottom_parasitic`` holds their ratio within 5%. signoff notes that the deck holds five kit devices in no layout, which are the study's reference.
 
-The figures of ``signoff sim signoff/primitives.toml tile`` with the met2 bands of section 13.1 are listed below. The same command on the tile with a whole met1 shield gave a c_ff of 103080 fF and a cbottom_pct of 1.93% at tt, and at most 2.18% (ff_cold).
+The figures of ``signoff sim signoff/primitives.toml tile`` with the met2 bands of section 13.1 are listed below, and ``signoff run signoff/primitives.toml`` at commit f50ed1b in CI gave the same density and bottom-plate share to the digits of its own table. The same command on the tile with a whole met1 shield gave a c_ff of 103080 fF and a cbottom_pct of 1.93% at tt, and at most 2.18% (ff_cold).
 
 ===========  ==========  =============  ==============  ===========  ==========  ============
 Corner       c_ff        density        study density   density_pct  cmim_ff     cbottom_pct
