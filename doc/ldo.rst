@@ -10,7 +10,7 @@ The regulator ``ldo`` is a clocked digital LDO in the cell-based style of the Op
 1.1 Blocks
 ----------
 
-On each rising edge of CLK the comparator compares VREG, sensed at the power array's VREG strap, with VREF, and holds its decision CMP for the cycle. CMP is high when VREG is above VREF. Half a cycle later, on the falling edge, the controller moves the thermometer word ctrl by one switch: one switch more off when CMP is high, one more on when CMP is low. It holds the word as a count of the switches on and decodes ctrl from it (controller datasheet, section 1). ctrl drives the gates of the 57 unit switches of the power array, active low, and a buffered copy of CMP drives the direct switch (dir_n), which conducts within the cycle whenever VREG is low. RST_N resets the word to all ones, every switch off. The array carries the load current from VIN to VREG. The decoupling tile holds VREG between decisions, and the bleed resistor in the array sinks at least ten times the switches' off-state leakage, so that VREG comes down when the load is removed.
+On each rising edge of CLK the comparator compares VREG, sensed at the power array's VREG strap, with VREF, and holds its decision CMP for the cycle. CMP is high when VREG is above VREF. Half a cycle later, on the falling edge, the controller moves the thermometer word ctrl by one switch: one switch more off when CMP is high, one more on when CMP is low. It holds the word as a count of the switches on and decodes ctrl from it (controller datasheet, section 1). ctrl drives the gates of the 57 unit switches of the power array, active low, and a buffered copy of CMP drives the direct switch (dir_n), which conducts within the cycle whenever VREG is low. RST_N resets the word to all ones, which turns every unit off. The direct switch follows CMP in reset too, so while CLK runs it still lifts VREG whenever VREG is below VREF, and RST_N does not turn the regulator off. The array carries the load current from VIN to VREG. The decoupling tile holds VREG between decisions, and the bleed resistor in the array sinks at least ten times the switches' off-state leakage, so that VREG comes down when the load is removed.
 
 The parts and their sources are listed below.
 
