@@ -141,6 +141,22 @@ def test_iq_is_the_supply_current_drawn():
     assert found["error_mv"] == pytest.approx(100.0)
 
 
+@pytest.mark.parametrize("drop_cycle, settled", [(40, 45), (91, 96), (92, 97)])
+def test_idle_settles_after_a_start_up_overshoot(drop_cycle, settled):
+    # 100 mV above VREF up to drop_cycle, then at VREF.  The running mean that
+    # ends at drop_cycle + 5 holds three high cycles (37.5 mV) and the one
+    # before it four (50 mV), and 97 stands for never.
+    level = lambda cycle, share: VREF + (0.1 if cycle <= drop_cycle else 0.0)  # noqa: E731
+    found = post.bench_figures("idle", waveform(level, 96), PERIOD)
+    assert found["settle_cycles"] == settled
+
+
+@pytest.mark.parametrize("offset, settled", [(0.0399, 8), (0.0401, 97)])
+def test_idle_settle_band_edges(offset, settled):
+    found = post.bench_figures("idle", waveform(steady(offset), 96), PERIOD)
+    assert found["settle_cycles"] == settled
+
+
 @pytest.mark.parametrize("least, fails", [(-0.301, True), (-0.299, False)])
 def test_vreg_floor(least, fails):
     level = lambda cycle, share: least if (cycle, share) == (3, 0.5) else VREF  # noqa: E731

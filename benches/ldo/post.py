@@ -76,10 +76,10 @@ def bench_figures(bench, columns, period):
         found = {}
         if bench in ("reg", "idle"):
             found["error_mv"] = figures.error_mv(time, vreg, start, period, vref)
-        if bench == "reg":
             means = figures.cycle_means(time, vreg, start, period, cycles)
             settled = figures.settle_cycles(means, vref)
             found["settle_cycles"] = cycles + 1 if settled is None else settled
+        if bench == "reg":
             found["ripple_mv"] = figures.ripple_mv(time, vreg, start, period)
         if bench == "idle":
             drawn = [-current for current in columns["i(vin)"]]
