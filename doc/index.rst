@@ -35,7 +35,7 @@ Release 2 adds the cells below at the size that the power array sizing study cho
 Cell                Size                                      Area (um2)   Pins                            Configuration      Verdict
 ==================  ========================================  ===========  ==============================  =================  =======
 power_array         57 units 0.42/0.18, 1 direct switch,      1100.59      CTRL0-CTRL56 DIR_N0 VIN VREG    primitives         PASS
-                    res_xhigh_po_0p35 bleed of L 25 um                     VSS
+                    res_xhigh_po_0p35 bleed of L 4 um                      VSS
 decap_tile          6 x 6 MiM units of 20 x 20 um over 48     16370.12     TOP BOT GATE VSS                primitives         PASS
                     moscap fingers of 24/8 um
 ==================  ========================================  ===========  ==============================  =================  =======

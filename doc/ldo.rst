@@ -10,7 +10,7 @@ The regulator ``ldo`` is a clocked digital LDO in the cell-based style of the Op
 1.1 Blocks
 ----------
 
-On each rising edge of CLK the comparator compares VREG, sensed at the power array's VREG strap, with VREF, and holds its decision CMP for the cycle. CMP is high when VREG is above VREF. Half a cycle later, on the falling edge, the controller moves the thermometer word ctrl by one switch: one switch more off when CMP is high, one more on when CMP is low. It holds the word as a count of the switches on and decodes ctrl from it (controller datasheet, section 1). ctrl drives the gates of the 57 unit switches of the power array, active low, and a buffered copy of CMP drives the direct switch (dir_n), which conducts within the cycle whenever VREG is low. RST_N resets the word to all ones, which turns every unit off. The direct switch follows CMP in reset too, so while CLK runs it still lifts VREG whenever VREG is below VREF, and RST_N does not turn the regulator off. The array carries the load current from VIN to VREG. The decoupling tile holds VREG between decisions, and the bleed resistor in the array sinks at least ten times the switches' off-state leakage, so that VREG comes down when the load is removed.
+On each rising edge of CLK the comparator compares VREG, sensed at the power array's VREG strap, with VREF, and holds its decision CMP for the cycle. CMP is high when VREG is above VREF. Half a cycle later, on the falling edge, the controller moves the thermometer word ctrl by one switch: one switch more off when CMP is high, one more on when CMP is low. It holds the word as a count of the switches on and decodes ctrl from it (controller datasheet, section 1). ctrl drives the gates of the 57 unit switches of the power array, active low, and a buffered copy of CMP drives the direct switch (dir_n), which conducts within the cycle whenever VREG is low. RST_N resets the word to all ones, which turns every unit off. The direct switch follows CMP in reset too, so while CLK runs it still lifts VREG whenever VREG is below VREF, and RST_N does not turn the regulator off. The array carries the load current from VIN to VREG. The decoupling tile holds VREG between decisions. The bleed resistor in the array sinks about 41 uA at 1.2 V and tt, far more than the switches' off-state leakage, so that with no load VREG comes down from the start-up overshoot within the start-up row's 64 cycles and the no-load limit cycle stays within 40 mV of VREF (section 4.2).
 
 The parts and their sources are listed below.
 
@@ -19,7 +19,7 @@ Part         Contents                                                      Sourc
 ===========  ============================================================  ================================
 comparator   StrongARM latch with NAND set-reset latch, 425 um2            comparator datasheet
 power_array  57 units of pfet_01v8 0.42/0.18 um with moscaps, one direct   primitives datasheet, section 12
-             switch, res_xhigh_po_0p35 bleed of L 25 um
+             switch, res_xhigh_po_0p35 bleed of L 4 um 
 decap_tile   36 MiM units of 20 x 20 um over 48 moscap fingers of 24/8 um  primitives datasheet, section 13
 ldo_ctrl     57-bit thermometer controller on sky130_fd_sc_hd cells,       controller datasheet
              a 6-bit count and its decoder, 1286 transistors in 197 cells

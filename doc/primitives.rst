@@ -405,9 +405,9 @@ Every row holds at every crossing. The power array is extracted with wire and co
 12.1 Design
 -----------
 
-The power array is the regulator's PMOS switch array at the size that the sizing study chose (power array sizing datasheet, section 1). It holds N = 57 unit switches, each a pfet_01v8 of W 0.42 um and L 0.18 um paired with its moscap of two nfet_01v8 fingers of 1.0/0.5 um, one direct switch of the unit's size without a moscap, and the bleed, one sky130_fd_pr__res_xhigh_po_0p35 of L 25 um from VREG to VSS. ``power_array.py`` reads every size from ``tahlib/sizing/choice.json`` through ``tahlib/cells/choice.py``, which refuses a choice whose pin pitch differs from the controller's (``flow/ldo_ctrl/pins.tcl``) or whose N and D differ from ``rtl/ldo_ctrl_params.vh``. The schematic is typed out from the same table.
+The power array is the regulator's PMOS switch array at the size that the sizing study chose (power array sizing datasheet, section 1). It holds N = 57 unit switches, each a pfet_01v8 of W 0.42 um and L 0.18 um paired with its moscap of two nfet_01v8 fingers of 1.0/0.5 um, one direct switch of the unit's size without a moscap, and the bleed, one sky130_fd_pr__res_xhigh_po_0p35 of L 4 um from VREG to VSS. ``power_array.py`` reads every size from ``tahlib/sizing/choice.json`` through ``tahlib/cells/choice.py``, which refuses a choice whose pin pitch differs from the controller's (``flow/ldo_ctrl/pins.tcl``) or whose N and D differ from ``rtl/ldo_ctrl_params.vh``. The schematic is typed out from the same table.
 
-The switches are drawn by the generator of ``switch_array`` in two rows of 29 with a dummy switch at each end of a row, staggered by one gate pitch so that every gate wire passes between switches to the bottom edge. The direct switch takes the last slot, and its moscap slot holds a shorted dummy. The switches sit in one n-well ring tied to VIN and the moscaps in one p-tap ring tied to VSS. The bleed is a straight bar above the moscap ring, VSS at one head and VREG at the other. Magic reports the bar's length as its POLYRES length, so POLYRES is drawn exactly 25 um long, and the VREG head is the one that Magic lists first, so the extracted resistor keeps the schematic's terminal order, because the kit's model is not symmetric in its ends. LVS does not compare resistor bodies, so the row ``array_bleed`` is what holds the length.
+The switches are drawn by the generator of ``switch_array`` in two rows of 29 with a dummy switch at each end of a row, staggered by one gate pitch so that every gate wire passes between switches to the bottom edge. The direct switch takes the last slot, and its moscap slot holds a shorted dummy. The switches sit in one n-well ring tied to VIN and the moscaps in one p-tap ring tied to VSS. The bleed is a straight bar above the moscap ring, VSS at one head and VREG at the other. Magic reports the bar's length as its POLYRES length, so POLYRES is drawn exactly 4 um long, and the VREG head is the one that Magic lists first, so the extracted resistor keeps the schematic's terminal order, because the kit's model is not symmetric in its ends. LVS does not compare resistor bodies, so the row ``array_bleed`` is what holds the length.
 
 The gate pins leave the bottom edge on met3 at the controller's pitch of 0.92 um and in its pin order, CTRL0 to CTRL56 and then DIR_N0, so that the regulator joins them to the controller's ctrl and dir_n pins with straight wires. The pins are listed below.
 
@@ -449,10 +449,10 @@ Row                     Limit                        Corners
 ======================  ===========================  =======================================
 array_imax              at least 1 mA                every corner, VIN 1.62 V
 array_leakage           at most 10%                  ff_hot_high (ff, 100 C, VIN 1.98 V)
-array_bleed             5.66 to 7.67 uA              every corner
+array_bleed             35.69 to 48.32 uA            every corner
 ======================  ===========================  =======================================
 
-The array carries least current at ss and -40 C, which the locked corners leave out, so the configuration adds its own corner ss_cold (ss, 1.62 V, -40 C, res and cap high), at which every row runs. The bleed row holds the bleed inside the range that the sizing study's loop model ran with, 5.67 uA at high res and 7.67 uA at low res, because a shorter bar would take more of iq and a longer one would lift the idle error. The leakage row holds the array's off-state current at a tenth of the bleed or less (design review, R13).
+The array carries least current at ss and -40 C, which the locked corners leave out, so the configuration adds its own corner ss_cold (ss, 1.62 V, -40 C, res and cap high), at which every row runs. The bleed row holds the bleed inside the range that the sizing study's loop model ran with, 35.69 uA at high res and 48.31 uA at low res, because a shorter bar would take more of iq and a longer one would slow the regulator's start-up with no load (power array sizing datasheet, section 12). The leakage row holds the array's off-state current at a tenth of the bleed or less (design review, R13).
 
 12.3 Figures
 ------------

@@ -140,8 +140,6 @@ def test_model_agrees_with_the_extracted_run(extracted, model):
     assert misses(extracted, model) == []
 
 
-@pytest.mark.xfail(strict=True, reason="the model enters the extracted run's 10-cycle limit cycle two cycles "
-                   "behind it, so from cycle 30 on only 39 of 67 decisions match (68 of 96 in all)")
 def test_every_decision_is_the_extracted_one(extracted, model):
     differ = [cycle for cycle, pair in enumerate(zip(model["decisions"], extracted["decisions"]), start=1)
               if pair[0] != pair[1]]

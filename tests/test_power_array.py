@@ -68,7 +68,7 @@ def gate_pins(canvas):
 def test_committed_choice_sets_the_table():
     p = array.default_params()
     assert (p["units"], p["direct"], p["gate_pitch"]) == (57, 1, 0.92)
-    assert (p["switch_w"], p["switch_l"], p["cap_nf"], p["bleed_l"]) == (0.42, 0.18, 2, 25.0)
+    assert (p["switch_w"], p["switch_l"], p["cap_nf"], p["bleed_l"]) == (0.42, 0.18, 2, 4.0)
 
 
 def test_missing_choice_fails(tmp_path):
@@ -131,7 +131,7 @@ def test_committed_views_agree():
     assert set(sizes(nmos)) == {(1.0, 0.5)}
     assert len(list(pmos.each())) == 2 * (29 + 2)
     assert len(list(nmos.each())) == 2 * (29 + 2) * 2
-    assert bleed_lengths(canvas) == [25.0]
+    assert bleed_lengths(canvas) == [4.0]
 
     _, lines = generate.power_array(p)
     assert sum("pfet" in line for line in lines) == 58

@@ -145,3 +145,13 @@ def test_gate_current_by_hand():
     # 32 cycles hold 31 steps of one unit, so 15.5 charges of 1 fF at 1.8 V in 3.2 us
     current = grid.gate_current_ua(result, 0, 1e-15, 1.8)
     assert current == pytest.approx(1e6 * 15.5 * 1e-15 * 1.8 / 3.2e-6)
+
+
+@pytest.mark.parametrize("settle, met", [(grid.SETTLE_MAX, True), (grid.SETTLE_MAX + 1, False), (None, False)])
+def test_settle_with_no_load_is_a_row_of_its_own(settle, met):
+    idle = [{"case": "a", "vin": 1.8, "offset_mv": 0.0, "phase": 0.25, "settle_cycles": 20},
+            {"case": "b", "vin": 1.98, "offset_mv": 2.0, "phase": 0.75, "settle_cycles": settle}]
+    rows = [row for row in grid.ROWS if row[0] == "startup_no_load"]
+    for order in (idle, idle[::-1]):
+        verdict = grid.worst_rows({"idle": order}, rows)["startup_no_load"]
+        assert verdict["met"] is met and verdict["point"]["case"] == "b"

@@ -5,16 +5,16 @@
 // controller's own RTL (rtl/ldo_ctrl.v) behind an ideal comparator and holds
 // VREG as one real-valued node, integrated in steps from the units on, the
 // direct switch, the bleed, the load and C, with the sizing study's device
-// tables at tt, 27 C and VIN 1.8 V. At tt it reproduces the reg bench's settle
-// cycles, its start-up decisions and the mean, ripple and duty of its limit
-// cycle within the tolerances of tests/test_ldo_model.py, but not the phase of
-// the limit cycle. It is not a transistor model. It holds no corner but tt, no
+// tables at tt, 27 C and VIN 1.8 V. At tt it makes every decision of the reg
+// bench's 96 cycles as the extracted run does, and gives its settle cycles,
+// mean and ripple within the tolerances of tests/test_ldo_model.py. It is not
+// a transistor model. It holds no corner but tt, no
 // comparator delay, noise or hysteresis, no supply current, no wiring and no
 // switch leakage, and VIN changes only the switches' headroom.
 //
-// The extracted comparator trips 2.35 mV above VREF at tt, and the model follows
-// the extracted runs only with OFFSET set to that. With the default of 0 the
-// reg bench settles in 22 cycles instead of 26.
+// The extracted comparator trips 2.35 mV above VREF at tt, and the tests run
+// the model with OFFSET set to that. With the default of 0 the reg bench gives
+// the same decisions at tt.
 //
 // VIN, VSS, VREF and VREG are real ports in volts (SystemVerilog, as Icarus with
 // -g2012 and Verilator take them), and CLK and RST_N are logic. The load is a
@@ -43,8 +43,8 @@ module ldo #(
     localparam N = `LDO_CTRL_N;
     localparam D = `LDO_CTRL_D;
 
-    // bleed, res_xhigh_po_0p35 of L 25 um (6.52 uA at 1.2 V)
-    localparam real BLEED = 184.14e3;
+    // bleed, res_xhigh_po_0p35 of L 4 um (41.04 uA at 1.2 V)
+    localparam real BLEED = 29.24e3;
 
     // -------------------------------------------------------------------------
     // Controller

@@ -137,12 +137,20 @@ def main(argv=None):
                         help="comparator and controller currents (python -m tahlib.sizing.supply)")
     parser.add_argument("--confirm", action="store_true",
                         help="run the committed choice again on the grid, without the search")
+    parser.add_argument("--bleed", type=float, default=None, metavar="UM",
+                        help="write the committed choice again with a bleed of this length, after its grid run")
     args = parser.parse_args(argv)
+    if args.bleed is not None and not (np.isfinite(args.bleed) and args.bleed > 0):
+        parser.error(f"--bleed must be a positive length in um, not {args.bleed}")
+    if args.bleed is not None and args.confirm:
+        parser.error("--bleed and --confirm are separate steps")
     try:
         revision = commit()
         supply = study.Supply(args.supply)
         if args.confirm:
             return confirm(args, supply)
+        if args.bleed is not None:
+            return rebleed(args, supply, revision)
         choices, ranked, best, unit_key = search(args, supply)
         design = best["design"]
         dc_choice = choices[unit_key]
@@ -190,13 +198,48 @@ def main(argv=None):
     return 0
 
 
-def confirm(args, supply):
-    """The committed choice on the grid with the supply measured at its N."""
+def committed():
+    """The committed choice as a study design."""
     try:
         chosen = json.loads(CHOICE.read_text())
-    except (OSError, ValueError) as error:
-        raise study.StudyError(f"{CHOICE}: {error}") from None
-    design = {key: chosen[key] for key in ("unit", "unit_cap", "n", "direct", "bleed", "decap")}
+        return {key: chosen[key] for key in ("unit", "unit_cap", "n", "direct", "bleed", "decap")}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise study.StudyError(f"{CHOICE}: {error!r}") from None
+
+
+def rebleed(args, supply, revision):
+    """The committed choice with another bleed length, run on the grid and written.
+
+    The search's candidates share one bleed table, so a bleed outside them is
+    set here on the chosen design alone, and the choice file names the step."""
+    design = committed()
+    design["bleed"] = dict(design["bleed"], l=args.bleed)
+    if not supply.exact(design["n"]):
+        print(f"sizing: the supply was measured at N = {supply.data['n']}, the choice has N = {design['n']}",
+              file=sys.stderr)
+        return RERUN
+    cases = grid.cases()
+    study.prepare([design], cases, args.workers)
+    ranked = study.rank([design], study.evaluate([design], args.supply, args.workers), cases)
+    results = json.loads(RESULTS.read_text()) if RESULTS.is_file() else {}
+    results["rebled"] = dict(summary(ranked[0]), revision=revision, bleed_tt_ua=1e6 * bleed_at(design, cases[0]))
+    write_json(RESULTS, results)
+    written = choice_file({"design": design}, revision)
+    written["generated"] = (f"by {COMMAND} --bleed {args.bleed:g} (tahlib/sizing/__main__.py) at {revision}, "
+                            "the committed choice with its bleed length set; do not edit")
+    write_json(CHOICE, written)
+    print(f"sizing: wrote {CHOICE} with a bleed of {args.bleed:g} um and {RESULTS}")
+    for name, entry in ranked[0]["verdict"].items():
+        print(f"  {name:<15} worst {entry['value']} margin {entry['margin']:.3g} at {entry['point']}")
+    if not ranked[0]["accepted"]:
+        print("sizing: the design misses a row of the grid; it is written all the same", file=sys.stderr)
+        return MISSED
+    return 0
+
+
+def confirm(args, supply):
+    """The committed choice on the grid with the supply measured at its N."""
+    design = committed()
     if not supply.exact(design["n"]):
         print(f"sizing: the supply was measured at N = {supply.data['n']}, the choice has N = {design['n']}",
               file=sys.stderr)

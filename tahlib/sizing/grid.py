@@ -153,6 +153,7 @@ ROWS = [
     ("imax",       "load", "droop_mv", None, DROOP_MAX_MV, IMAX_VIN),
     ("idle_error", "idle", "error_mv", IDLE_ERROR_MV[0], IDLE_ERROR_MV[1], None),
     ("iq",         "idle", "iq_ua", None, IQ_MAX_UA, None),
+    ("startup_no_load", "idle", "settle_cycles", None, SETTLE_MAX, None),
 ]
 
 REPORTED = [
@@ -201,7 +202,7 @@ def accepted(verdict):
 
 def score(verdict):
     """Least margin over the rows, each as a share of its limit's span."""
-    spans = {"startup": SETTLE_MAX, "error": ERROR_MAX_MV, "imax": DROOP_MAX_MV,
+    spans = {"startup": SETTLE_MAX, "startup_no_load": SETTLE_MAX, "error": ERROR_MAX_MV, "imax": DROOP_MAX_MV,
              "idle_error": IDLE_ERROR_MV[1], "iq": IQ_MAX_UA}
     return min((row["margin"] / spans[name]) if math.isfinite(row["margin"]) else -math.inf
                for name, row in verdict.items())

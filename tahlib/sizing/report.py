@@ -12,9 +12,9 @@ RESULTS = ROOT / "build" / "sizing" / "study.json"
 MODEL = ROOT / "tahlib" / "sizing" / "model.json"
 FOLDER = ROOT / "doc" / "tables"
 COMMAND = "python -m tahlib.sizing.report"
-LIMITS = {"startup": "<= 48 cycles", "error": "+/-30 mV", "imax": "<= 40 mV", "idle_error": "-40 to +150 mV",
+LIMITS = {"startup": "<= 48 cycles", "startup_no_load": "<= 48 cycles", "error": "+/-30 mV", "imax": "<= 40 mV", "idle_error": "-40 to +150 mV",
           "iq": "<= 52 uA"}
-FIGURES = {"startup": "settle_cycles", "error": "error_mv", "imax": "droop_1ma_mv at 1.62 V",
+FIGURES = {"startup": "settle_cycles", "startup_no_load": "idle settle_cycles", "error": "error_mv", "imax": "droop_1ma_mv at 1.62 V",
            "idle_error": "idle error_mv", "iq": "iq_ua"}
 
 # A word that ends in one or two underscores before a space or punctuation is a

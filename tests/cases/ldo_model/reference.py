@@ -28,8 +28,8 @@ FIGURES = ("settle_cycles", "error_mv", "ripple_mv")
 COLUMNS = ("cycle", "decision", "mean_v")
 
 RUN = ("extracted netlist of signoff's pex of ldo, benches/ldo/reg.sp at tt (VIN 1.8 V,\n"
-       "VREF 1.2 V, 10 MHz, 0.5 mA) with the comparator's output saved, at commit 416cc9b\n"
-       "with working-tree changes to the decoupling tile's shield")
+       "VREF 1.2 V, 10 MHz, 0.5 mA) with the comparator's output saved, made from a copy of\n"
+       "commit db2e483 with the bleed of 4 um, whose layout the commit that adds this file holds")
 
 
 class ReferenceFileError(ValueError):
