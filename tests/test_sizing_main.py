@@ -80,3 +80,17 @@ def test_bleed_on_a_choice_without_a_part_fails(files, monkeypatch, capsys):
     command.CHOICE.write_text(json.dumps(data))
     assert command.main(["--bleed", "4", "--workers", "1"]) == command.MISSED
     assert "decap" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Confirmation
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("accepted, code", [(True, 0), (False, command.MISSED)])
+def test_confirm_records_the_committed_choice(files, monkeypatch, accepted, code):
+    before = command.CHOICE.read_text()
+    seen = grid_stub(monkeypatch, accepted)
+    assert command.main(["--confirm", "--workers", "1"]) == code
+    assert command.CHOICE.read_text() == before
+    assert seen[0]["bleed"] == json.loads(before)["bleed"]
+    results = json.loads((files / "study.json").read_text())
+    assert results["confirmed"]["accepted"] is accepted and results["supply"]["n"] == seen[0]["n"]

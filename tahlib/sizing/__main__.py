@@ -207,6 +207,26 @@ def committed():
         raise study.StudyError(f"{CHOICE}: {error!r}") from None
 
 
+def on_grid(design, supply, args):
+    """The design's verdict on the whole grid, or None where the supply was
+    measured at another N."""
+    if not supply.exact(design["n"]):
+        print(f"sizing: the supply was measured at N = {supply.data['n']}, the choice has N = {design['n']}",
+              file=sys.stderr)
+        return None
+    cases = grid.cases()
+    study.prepare([design], cases, args.workers)
+    return study.rank([design], study.evaluate([design], args.supply, args.workers), cases)[0]
+
+
+def record(key, entry):
+    results = json.loads(RESULTS.read_text()) if RESULTS.is_file() else {}
+    results[key] = entry
+    write_json(RESULTS, results)
+    for name, row in entry["verdict"].items():
+        print(f"  {name:<15} worst {row['value']} margin {row['margin']:.3g} at {row['point']}")
+
+
 def rebleed(args, supply, revision):
     """The committed choice with another bleed length, run on the grid and written.
 
@@ -214,24 +234,16 @@ def rebleed(args, supply, revision):
     set here on the chosen design alone, and the choice file names the step."""
     design = committed()
     design["bleed"] = dict(design["bleed"], l=args.bleed)
-    if not supply.exact(design["n"]):
-        print(f"sizing: the supply was measured at N = {supply.data['n']}, the choice has N = {design['n']}",
-              file=sys.stderr)
+    row = on_grid(design, supply, args)
+    if row is None:
         return RERUN
-    cases = grid.cases()
-    study.prepare([design], cases, args.workers)
-    ranked = study.rank([design], study.evaluate([design], args.supply, args.workers), cases)
-    results = json.loads(RESULTS.read_text()) if RESULTS.is_file() else {}
-    results["rebled"] = dict(summary(ranked[0]), revision=revision, bleed_tt_ua=1e6 * bleed_at(design, cases[0]))
-    write_json(RESULTS, results)
     written = choice_file({"design": design}, revision)
     written["generated"] = (f"by {COMMAND} --bleed {args.bleed:g} (tahlib/sizing/__main__.py) at {revision}, "
                             "the committed choice with its bleed length set; do not edit")
     write_json(CHOICE, written)
     print(f"sizing: wrote {CHOICE} with a bleed of {args.bleed:g} um and {RESULTS}")
-    for name, entry in ranked[0]["verdict"].items():
-        print(f"  {name:<15} worst {entry['value']} margin {entry['margin']:.3g} at {entry['point']}")
-    if not ranked[0]["accepted"]:
+    record("rebled", dict(summary(row), revision=revision, bleed_tt_ua=1e6 * bleed_at(design, grid.cases()[0])))
+    if not row["accepted"]:
         print("sizing: the design misses a row of the grid; it is written all the same", file=sys.stderr)
         return MISSED
     return 0
@@ -239,21 +251,14 @@ def rebleed(args, supply, revision):
 
 def confirm(args, supply):
     """The committed choice on the grid with the supply measured at its N."""
-    design = committed()
-    if not supply.exact(design["n"]):
-        print(f"sizing: the supply was measured at N = {supply.data['n']}, the choice has N = {design['n']}",
-              file=sys.stderr)
+    row = on_grid(committed(), supply, args)
+    if row is None:
         return RERUN
-    cases = grid.cases()
-    study.prepare([design], cases, args.workers)
-    ranked = study.rank([design], study.evaluate([design], args.supply, args.workers), cases)
     results = json.loads(RESULTS.read_text()) if RESULTS.is_file() else {}
-    results["confirmed"] = dict(summary(ranked[0]), revision=commit())
     results["supply"] = supply.data
     write_json(RESULTS, results)
-    for name, entry in ranked[0]["verdict"].items():
-        print(f"  {name:<11} worst {entry['value']} margin {entry['margin']:.3g} at {entry['point']}")
-    return 0 if ranked[0]["accepted"] else MISSED
+    record("confirmed", dict(summary(row), revision=commit()))
+    return 0 if row["accepted"] else MISSED
 
 
 if __name__ == "__main__":
