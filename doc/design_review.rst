@@ -80,7 +80,7 @@ A second reading of the design and the specification, made without simulation, g
    * - R13
      - serious
      - With no load nothing discharges VREG, so the regulator gets a bleed from VREG to VSS of at least ten times the array's off-state leakage at ff, 100 C and 1.98 V, counted within iq, and ``idle`` also prints ``error_mv`` under an own row.
-     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. With the switch at L = 0.20 um, VREG rises at 100 C by 100 mV in 1.6 ms and reaches 1.63 V after 5 ms. At -40 C it moves 1.2 mV in 1 ms. At L = 0.18 um the same run gave 100 mV in 0.31 ms. The sizing study chose a bleed of res_xhigh_po_0p35 at L 25 um (6.5 uA at 1.2 V and tt), counted within iq in its loop model, whose idle error stays inside its row at every grid point, with 42.9 mV of margin at the worst (power array sizing datasheet, section 5). The bleed is drawn in ``power_array``, and primitives ``spec:array_leakage`` holds the array's off-state VIN current at a tenth of the bleed or less at ff, 100 C and 1.98 V: 26 nA, 0.47% of the bleed's 5.67 uA, in ``signoff run signoff/primitives.toml`` (primitives datasheet, section 12). ``spec:array_bleed`` holds the bleed within the range that the loop model ran with. ldo ``spec:idle_error`` and ``spec:iq``: ``signoff run signoff/ldo.toml`` at commit 41bad1f gives an idle error of 17.5 to 53.2 mV and iq of 9.95 to 14.96 uA at the four corners.
+     - ``make cases`` runs ``tests/cases/review/idle_no_bleed.sp``: 32 unit switches with their gates at VIN, 100 pF and no load, VREG starting at 1.35 V, ff at VIN 1.98 V. With the switch at L = 0.20 um, VREG rises at 100 C by 100 mV in 1.6 ms and reaches 1.63 V after 5 ms. At -40 C it moves 1.2 mV in 1 ms. At L = 0.18 um the same run gave 100 mV in 0.31 ms. The bleed is res_xhigh_po_0p35 at L 4 um (41.0 uA at 1.2 V and tt), counted within iq in the sizing study's loop model. The search chose 25 um, and 4 um was set for start-up with no load (power array sizing datasheet, section 12). The bleed is drawn in ``power_array``, and primitives ``spec:array_leakage`` holds the array's off-state VIN current at a tenth of the bleed or less at ff, 100 C and 1.98 V: 26 nA, 0.074% of the bleed's 35.67 uA, in ``signoff run signoff/primitives.toml`` at commit 2b964dc (primitives datasheet, section 12). ``spec:array_bleed`` holds the bleed within the range that the loop model ran with. ldo ``spec:idle_error`` and ``spec:iq``: ``signoff run signoff/ldo.toml`` at commit be0031e gives an idle error of 5.9 to 20.2 mV and iq of 43.2 to 59.7 uA at the four corners.
    * - R14
      - minor
      - The unit switch is drawn at L = 0.20 um, and the fast, hot, high-supply case is kept as an own corner and row of the primitives configuration.
@@ -88,7 +88,7 @@ A second reading of the design and the specification, made without simulation, g
    * - R15
      - serious
      - The own idle row holds the no-load error between -40 and +150 mV with a stretch row at +/-40 mV, and the sizing study's loop model runs no load at ff, -40 C and 1.98 V.
-     - The sizing study runs ``idle`` at every corner and crossing of its grid, ff at -40 C and 1.98 V among them, and its accepted design holds the idle error within -40 to +150 mV and iq within 52 uA at every point (power array sizing datasheet, sections 4 to 6). ldo ``spec:idle_error`` holds at every corner in ``signoff run signoff/ldo.toml`` at commit 41bad1f (17.5 to 53.2 mV), and the stretch row ``idle_error_tight`` misses only at ff_cold (53.2 mV, ``miss:ldo_idle_error_tight``).
+     - The sizing study runs ``idle`` at every corner and crossing of its grid, ff at -40 C and 1.98 V among them, and its accepted design holds the idle error within -40 to +150 mV and iq within 52 uA at every point (power array sizing datasheet, sections 4 to 6). ldo ``spec:idle_error`` and the stretch row ``idle_error_tight`` hold at every corner in ``signoff run signoff/ldo.toml`` at commit be0031e (5.9 to 20.2 mV) with the 4 um bleed. With it the study's grid misses its own iq budget of 52 uA (``miss:ldo_sizing_grid_bleed``).
    * - R16
      - serious
      - The offset search spans +/-0.3 V in at least 15 steps, and the pair's sides have their own widths so that the half-width patch changes one side.
@@ -181,3 +181,22 @@ A review of the landed regulator at commit 416cc9b gave R32 to R35, from a clean
      - minor
      - The throughput of side-by-side runs is measured, and the regulator's layout checks are counted as drc, lvs, pex and the faults.
      - Regulator datasheet, section 6.4. A copy of ``reg`` at tt costs 7.61 s a cycle alone, 7.77 to 8.67 s with 6 to 8 runs on the machine and 8.05 to 8.26 s as one of 8 copies on a quiet machine, so 8 side-by-side runs give 7.5 times the throughput of one, not the 2.2 of the earlier estimate. The regulator's layout checks in CI are drc, lvs, pex and the five faults.
+
+5 Findings after sign-off
+=========================
+
+The start-up row with no load, run on the signed-off regulator, gave the finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30
+
+   * - Id
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - With no load only a 6.5 uA bleed pulled VREG down, so start-up missed 64 cycles. The bleed is now 4 um (41 uA at tt).
+     - ldo ``spec:startup_no_load``: 20 to 27 cycles at commit be0031e.
+

@@ -40,7 +40,7 @@ decap_tile          6 x 6 MiM units of 20 x 20 um over 48     16370.12     TOP B
                     moscap fingers of 24/8 um
 ==================  ========================================  ===========  ==============================  =================  =======
 
-The regulator is laid out whole from these cells, the comparator and the routed controller, and signed off in ``signoff/ldo.toml`` for DRC, LVS, extraction, area and the rows of its three benches, which run the extracted block from reset at four corners. Its area and verdict are those of ``signoff run signoff/ldo.toml`` at commit f50ed1b in CI: every binding row is met at every corner, every layer's density is under the kit's bound, and the verdict is SIGNOFF PASS (regulator datasheet, section 3). The block is handed over with its LEF abstract ``views/ldo.lef`` and its behavioural model ``views/ldo.v``.
+The regulator is laid out whole from these cells, the comparator and the routed controller, and signed off in ``signoff/ldo.toml`` for DRC, LVS, extraction, area and the rows of its three benches, which run the extracted block from reset at four corners. Its area and verdict are those of ``signoff run signoff/ldo.toml`` at commit be0031e: every binding row is met at every corner, start-up with no load among them, every layer's density is under the kit's bound, and the verdict is SIGNOFF PASS (regulator datasheet, section 3). iq is 59.71 uA at ff_cold against 60 uA. The block is handed over with its LEF abstract ``views/ldo.lef`` and its behavioural model ``views/ldo.v``.
 
 ==================  ========================================  ===========  ==============================  =================  =======
 Cell                Size                                      Area (um2)   Pins                            Configuration      Verdict
@@ -79,20 +79,19 @@ miss:magic_met4_over_capm              the kit's Magic extraction counts met4 ov
 4 Open rows of release 2
 ========================
 
-The pending list holds the open items below for the regulator, each with its figure, after ``signoff run signoff/ldo.toml`` at commit f50ed1b, which ends in SIGNOFF PASS.
+The pending list holds the open items below for the regulator, each with its figure, after ``signoff run signoff/ldo.toml`` at commit be0031e, which ends in SIGNOFF PASS.
 
 =====================================  ==================================================================
 Row                                    Reason
 =====================================  ==================================================================
-miss:ldo_ripple                        stretch row: 99.1 mV at ff_cold against 60 mV
+miss:ldo_ripple                        stretch row: 117.5 mV at ff_cold against 60 mV
 miss:ldo_ripple_slow_clock             stretch row: 238 mV at 100 kHz against 60 mV
 miss:ldo_undershoot                    stretch row: 1089 mV at ff_cold against 300 mV
-miss:ldo_idle_error_tight              own stretch row: 53.1 mV at ff_cold against 40 mV
 miss:ldo_cycle_cost                    one extracted cycle costs 7.6 s alone against the 3.5 s budget
+miss:ldo_sizing_grid_bleed             the sizing grid with the 4 um bleed misses three of its own limits
 miss:ci_fault_eight_cores              CI with the fault took 3034 s on 8 cores against 45 minutes
 miss:ci_two_cores                      CI took 8050 s on two cores against 60 minutes
 miss:ldo_load_step_sensitivity         load at ff_cold moves 2.6 mV when the step is halved
-miss:ldo_model_phase                   the behavioural model's limit cycle runs two cycles behind
 miss:vlnggen_wide_ports                ngspice's d_cosim shim misreads output bits from 32 up
 miss:ngspice_missing_library           ngspice runs a deck whose d_cosim library is missing and exits 0
 run:ldo_monte_carlo                    the regulator's 40-sample Monte Carlo, outside CI

@@ -81,22 +81,21 @@ The abstract ``views/ldo.lef`` is written from the built layout by ``python -m t
 2.2 Behavioural model
 ---------------------
 
-``views/ldo.v`` is an event-level model of the regulator for a digital designer's simulation, with the block's own ports. VIN, VSS, VREF and VREG are real ports in volts, and CLK and RST_N are logic. It runs the controller's RTL (``rtl/ldo_ctrl.v``) behind an ideal comparator that decides on the rising edge of CLK, high when VREG is above VREF plus the parameter OFFSET. VREG is one node, integrated in Heun steps of at most 5 ns from the units on, the direct switch, the bleed of 184 kOhm, a compliant load (ILOAD and VKNEE, and ``iload`` at run time) and the capacitance on VREG. The unit current and the capacitance are tables from the sizing study at tt, 27 C and VIN 1.8 V, with the unit's table in 25 mV steps, because coarser steps changed the limit cycle. The model holds no corner but tt, no comparator delay or noise, no supply current and no wiring.
+``views/ldo.v`` is an event-level model of the regulator for a digital designer's simulation, with the block's own ports. VIN, VSS, VREF and VREG are real ports in volts, and CLK and RST_N are logic. It runs the controller's RTL (``rtl/ldo_ctrl.v``) behind an ideal comparator that decides on the rising edge of CLK, high when VREG is above VREF plus the parameter OFFSET. VREG is one node, integrated in Heun steps of at most 5 ns from the units on, the direct switch, the bleed of 29.2 kOhm, a compliant load (ILOAD and VKNEE, and ``iload`` at run time) and the capacitance on VREG. The unit current and the capacitance are tables from the sizing study at tt, 27 C and VIN 1.8 V, with the unit's table in 25 mV steps, because coarser steps changed the limit cycle. The model holds no corner but tt, no comparator delay or noise, no supply current and no wiring.
 
-``tests/test_ldo_model.py`` runs the model in Icarus in the ``reg`` bench's case (tt, 10 MHz, 0.5 mA, from reset) with OFFSET at 2.35 mV, the extracted comparator's trip point at tt (comparator datasheet), against the extracted run's 96 decisions and cycle means in ``tests/fixtures/ldo_model/reg_tt_100.txt``. That run is the ``reg`` run at tt of section 5.6 with the comparator's output saved. The comparison is listed below.
+``tests/test_ldo_model.py`` runs the model in Icarus in the ``reg`` bench's case (tt, 10 MHz, 0.5 mA, from reset) with OFFSET at 2.35 mV, the extracted comparator's trip point at tt (comparator datasheet), against the extracted run's 96 decisions and cycle means in ``tests/fixtures/ldo_model/reg_tt_100.txt``. That run is a copy of the ``reg`` deck at tt with the comparator's output saved, on the extracted netlist of the layout with the 4 um bleed. The comparison is listed below.
 
 =====================================  ============  ============
 Figure                                 Model         Extracted
 =====================================  ============  ============
-settle_cycles                          26            26
-decisions alike, cycles 1 to 29        29 of 29
-decisions alike, cycles 30 to 96       39 of 67
+settle_cycles                          22            22
+decisions alike, cycles 1 to 96        96 of 96
 high decisions, cycles 65 to 96        0.500         0.500
-error_mv, cycles 64 to 96              -1.70         -1.42
-ripple_mv, cycles 64 to 96             76.9          74.6
+error_mv, cycles 64 to 96              -9.56         -9.61
+ripple_mv, cycles 64 to 96             60.1          58.8
 =====================================  ============  ============
 
-From cycle 30 the model runs the extracted run's 10-cycle limit cycle two cycles behind it, so only 68 of the 96 decisions match, and the test that wants all 96 is kept as an expected failure (``miss:ldo_model_phase``). The test requires the settle cycles within 2, every decision alike to the extracted settle cycle, each cycle mean to then within 30 mV, the share of high decisions in the window within 2 of 32, the error within 10 mV and the ripple within 30%. Three planted copies of the model fail it: the comparator's sense inverted (never settles), the unit current doubled (settles in 20 cycles, ripple 226 mV) and halved (settles in 32 cycles). The model follows the extracted run only with OFFSET between 2.05 and 2.95 mV; at 0 it settles in 22 cycles.
+Every one of the 96 decisions matches, and a test requires that. The other test requires the settle cycles within 2, every decision alike to the extracted settle cycle, each cycle mean to then within 30 mV, the share of high decisions in the window within 2 of 32, the error within 10 mV and the ripple within 30%. Three planted copies of the model fail it: the comparator's sense inverted (never settles), the unit current doubled (start-up decisions differ from cycle 12, ripple 110 mV) and halved (settles in 33 cycles). The model makes all 96 decisions of the extracted run with OFFSET anywhere from -5 to +3.5 mV, in steps of 0.25 mV.
 
 3 Sign-off
 ==========
@@ -104,7 +103,7 @@ From cycle 30 the model runs the extracted run's 10-cycle limit cycle two cycles
 3.1 Results
 -----------
 
-The results of ``signoff run signoff/ldo.toml`` at commit f50ed1b, in the run of ``.ci/run`` on a clean clone restricted to two cores (section 6.5), are listed below.
+The results of ``signoff run signoff/ldo.toml`` at commit be0031e on this machine are listed below.
 
 =========  =========  ==============================================================================
 Check      Result     Figures
@@ -114,30 +113,30 @@ lvs        pass       1589 devices and 6 ports match
 pex        pass       4616 fF of wiring capacitance
 lef        pass       6 pins, every piece of metal under a pin or an obstruction, 127.28 by 217.56 um (section 2.1)
 rebuilt    pass       ``views/ldo.lef`` equals the abstract that the build wrote
-spec       pass       every binding row at every corner (section 4); four stretch rows missed and one met
+spec       pass       every binding row at every corner (section 4); three stretch rows missed and two met
 faults     pass       5 of 5 caught (section 3.3)
 lock       pass
 =========  =========  ==============================================================================
 
-The verdict is SIGNOFF PASS. ``make check-rings`` in the same CI run found 198 NMOS and 84 PMOS drawn by tahlib inside closed rings and the 36 MiM units over a closed shield of met1 and met2. The met3 bar that joins the tile's bottom plate to VREG leaves the plate and runs to the array without a shield under it, which the check allows because it takes the plate from the capm (R22).
+The verdict is SIGNOFF PASS. ``make check-rings`` at commit 1ceb209 found 198 NMOS and 84 PMOS drawn by tahlib inside closed rings and the 36 MiM units over a closed shield of met1 and met2. The met3 bar that joins the tile's bottom plate to VREG leaves the plate and runs to the array without a shield under it, which the check allows because it takes the plate from the capm (R22).
 
 3.2 Density
 -----------
 
-The block is a finished tile, so its configuration sets ``density = true``. The kit's density deck holds only upper bounds: the clear area of li1 and met1 to met4 must be at least 40% of the block's outline, and that of met5 at least 24%. Fill can therefore only make a density worse, and every layer is kept at least one point under its bound. The area of each layer by part, from the built layout, is listed below. ``python -m tahlib.layers build/gds/ldo.gds`` printed it at commit f50ed1b; a part's column is the merged area of its own cell, routing is what the block's top cell draws, and the block's column merges them all, so overlaps count once.
+The block is a finished tile, so its configuration sets ``density = true``. The kit's density deck holds only upper bounds: the clear area of li1 and met1 to met4 must be at least 40% of the block's outline, and that of met5 at least 24%. Fill can therefore only make a density worse, and every layer is kept at least one point under its bound. The area of each layer by part, from the built layout, is listed below. ``python -m tahlib.layers build/gds/ldo.gds`` printed it at commit be0031e; a part's column is the merged area of its own cell, routing is what the block's top cell draws, and the block's column merges them all, so overlaps count once.
 
 =======  ==========  ===========  ==========  ==========  =======  ========  ========  ===========
 Layer    Tile        Array        Comparator  Controller  Routing  Block     Density   Upper bound
 =======  ==========  ===========  ==========  ==========  =======  ========  ========  ===========
 li1      1171.6      222.3        78.8        895.2       0.0      2367.8    8.55%     60%
 met1     13941.6     323.9        111.1       1296.3      147.7    15792.6   57.03%    60%
-met2     2579.1      140.1        65.6        299.7       174.6    3254.1    11.75%    60%
+met2     2579.1      133.3        65.6        299.7       174.6    3247.4    11.73%    60%
 met3     15695.1     99.8         28.3        99.9        426.8    16334.3   58.99%    60%
 met4     14640.0     389.0        9.6         608.7       263.1    15889.9   57.38%    60%
 met5     0.0         0.0          0.0         529.9       555.3    1084.7    3.92%     76%
 =======  ==========  ===========  ==========  ==========  =======  ========  ========  ===========
 
-Areas are in um2 and densities are of the 27691 um2 outline. The same densities, to the second decimal, are those of the density deck's log in ``signoff run signoff/ldo.toml`` at commit f50ed1b in the two-core CI run (section 6.5), which passes every density rule.
+Areas are in um2 and densities are of the 27691 um2 outline. The same densities, to the second decimal, are those of the density deck's log in ``signoff run signoff/ldo.toml`` at commit be0031e, which passes every density rule.
 
 The tile's shield must cover every MiM unit grown by the met3 enclosure and 1 um more, with no opening, which is 127.28 x 127.28 um (16200 um2). Drawn on met1 alone it held the block's met1 at 65.3% at commit 41bad1f, and at the area row's 30000 um2 it would still be 60.3%, so a larger outline could not serve alone. The shield is now drawn on met1 and met2 (primitives datasheet, section 13): the outer 10 um along its left and right edges are met2, over the met1 plane by 1 um with three columns of via1, which moves 2291 um2 of it to met2 and takes the block's met1 to 57.03%. The bands are kept narrow because met3 over met2 gives about three times the capacitance of met3 over met1, and the tile's bottom-plate share ``spec:tile_bottom_parasitic`` rises from 2.18% to 2.68% at its worst corner, ff_cold, against 5%. The ring and shield check counts a met2 piece only when via1 joins it to the met1 shield (section 3.1).
 
@@ -146,7 +145,7 @@ met3 and met4 are close to their bounds, at 1.01 and 2.62 points under them. met
 3.3 Planted faults
 ------------------
 
-Each fault is a patch that signoff plants in a copy of the project before it builds the copy again. The faults of the regulator are listed below with what caught each in ``signoff run signoff/ldo.toml`` at commit f50ed1b in the two-core CI run.
+Each fault is a patch that signoff plants in a copy of the project before it builds the copy again. The faults of the regulator are listed below with what caught each in ``signoff run signoff/ldo.toml`` at commit be0031e.
 
 ==================  ===============================================================  ===================================================
 Fault               Patch                                                            Caught by
@@ -156,10 +155,10 @@ vreg_vin_short      a met4 bridge from the VREG strap to the VIN strap in       
 open_unit_gate      the via1 of the CTRL40 unit's gate left out in ``switch_array``  lvs: 627 nets in the layout against 626
 cut_mim_spacing     MiM spacing of 0.8 um in ``decap_tile``, under capm.2a           drc: 60 capm.2a violations
 deleted_guard_ring  the tile's p-tap ring drawn into a scratch canvas                ``make check-rings RINGS=build/gds/ldo.gds``: ring missing
-half_width_input    one side of the comparator's input pair at half width            ``spec:error_tt``: 81.01 mV against at most 40 mV
+half_width_input    one side of the comparator's input pair at half width            ``spec:error_tt``: 83.77 mV against at most 40 mV
 ==================  ===============================================================  ===================================================
 
-The fault half_width_input halves one side of the comparator's input pair, which gives the comparator an offset of 86 to 113 mV over the corners (comparator datasheet). signoff runs a fault's row at each of the row's corners one after another, after the clean benches, and the locked row ``error`` runs at four corners, which took 47 minutes at commit 41bad1f. The fault therefore targets the own binding row ``error_tt``, which holds the error row's limits of -40 to 40 mV at tt alone, while the locked row still runs at every corner. At tt both rows give -1.42 mV on the clean design. In the two-core CI run the planted copy gave ``error_tt: 81.0099 mV (at least -40, at most 40) at tt``, the figure that ``.ci/run`` now prints for each fault, and never settled. Its build, ``make netlists gds``, took 8 s, because neither target remakes the controller's place and route, and the whole fault check took 832 s with the copy's extraction and one ``reg`` run. The comparator's own entry of the same fault is caught by ``spec:offset_band``.
+The fault half_width_input halves one side of the comparator's input pair, which gives the comparator an offset of 86 to 113 mV over the corners (comparator datasheet). signoff runs a fault's row at each of the row's corners one after another, after the clean benches, and the locked row ``error`` runs at four corners, which took 47 minutes at commit 41bad1f. The fault therefore targets the own binding row ``error_tt``, which holds the error row's limits of -40 to 40 mV at tt alone, while the locked row still runs at every corner. At tt both rows give -9.61 mV on the clean design. The planted copy gave ``error_tt: 83.7746 mV (at least -40, at most 40) at tt``, the figure that ``.ci/run`` prints for each fault. Its build, ``make netlists gds``, takes seconds, because neither target remakes the controller's place and route, and the whole fault check took 1109 s with the copy's extraction and one ``reg`` run, beside other runs. In the two-core CI run at commit f50ed1b, with the 25 um bleed, the planted copy gave 81.01 mV and the fault check took 832 s. The comparator's own entry of the same fault is caught by ``spec:offset_band``.
 
 4 Specification
 ===============
@@ -174,7 +173,7 @@ Bench    Schedule after the release (cycles)             Prints
 =======  ==============================================  ===========================================================
 reg      0.5 mA to 96                                    ``settle_cycles``; ``error_mv`` and ``ripple_mv`` over 64 to 96
 load     1 mA to 64, 0.1 mA to 88, 1 mA to 104           ``droop_1ma_mv`` over 48 to 64; ``undershoot_mv`` over 88 to 104
-idle     no load to 96                                   ``iq_ua`` and ``error_mv`` over 64 to 96
+idle     no load to 96                                   ``settle_cycles``; ``iq_ua`` and ``error_mv`` over 64 to 96
 =======  ==============================================  ===========================================================
 
 Each deck writes VREG, VREF, the VIN current and RST_N, and ``benches/ldo/post.py`` prints the figures with the functions of the sizing study's loop model (``tahlib/sizing/figures.py``), so that both are measured alike. Cycles are counted from RST_N's crossing of half its level. A cycle's mean is taken over one whole period, and ``settle_cycles`` is the first cycle after which the 8-cycle running mean stays within 40 mV of VREF to the end; a run that never settles prints one more than its cycles. The script fails the run when VREG falls below -0.3 V, when the waveform ends before the bench's cycles, and on a missing, short or garbled waveform file (``tests/test_ldo_post.py``).
@@ -184,32 +183,35 @@ The transient's maximum step is a hundredth of the clock period (section 5.6), a
 4.2 Figures
 -----------
 
-The figures of ``signoff run signoff/ldo.toml`` at commit f50ed1b, in the two-core CI run (section 6.5), are listed below with each row's worst value and its margin. Every binding row is met at every corner.
+The figures of ``signoff run signoff/ldo.toml`` at commit be0031e are listed below with each row's worst value and its margin. Every binding row is met at every corner.
 
 =====================  =================  =============  =======  =======  =======  =======  ===================  =========
 Row                    Limit              Point          tt       ss_hot   ss_cold  ff_cold  Worst                Margin
 =====================  =================  =============  =======  =======  =======  =======  ===================  =========
-imax (droop)           at most 40 mV      VIN 1.62 V     4.77     -2.51    -2.30    -7.40    4.77 mV, tt          35.2 mV
-error                  -40 to 40 mV                      -1.42    6.45     -1.74    -15.42   -15.42 mV, ff_cold   24.6 mV
-error_tt               -40 to 40 mV                      -1.42                               -1.42 mV, tt         38.6 mV
-error_mismatch         -40 to 40 mV       VIN 1.62 V     -1.30                               6.05 mV, sample 2    34.0 mV
-                                          sample 1 to 3  6.05
-                                                         5.76
-iq                     at most 60 uA                     14.44    12.88    9.95     14.96    14.96 uA, ff_cold    45.0 uA
-startup                at most 64 cycles                 26       29       32       21       32, ss_cold          32 cycles
-idle_error             -40 to 150 mV                     35.41    17.51    21.35    53.06    17.51 mV, ss_hot     57.5 mV
+imax (droop)           at most 40 mV      VIN 1.62 V     -7.45    -5.99    1.96     -3.97    1.96 mV, ss_cold     38.0 mV
+error                  -40 to 40 mV                      -9.61    -0.06    1.93     9.33     -9.61 mV, tt         30.4 mV
+error_tt               -40 to 40 mV                      -9.61                               -9.61 mV, tt         30.4 mV
+error_mismatch         -40 to 40 mV       VIN 1.62 V     2.46                                4.66 mV, sample 3    35.3 mV
+                                          sample 1 to 3  -1.80
+                                                         4.66
+iq                     at most 60 uA                     53.03    45.20    43.16    59.71    59.71 uA, ff_cold    0.29 uA
+startup                at most 64 cycles                 22       29       33       22       33, ss_cold          31 cycles
+startup_no_load        at most 64 cycles  no load        25       27       27       20       27, ss_hot           37 cycles
+idle_error             -40 to 150 mV                     20.16    8.28     7.21     5.87     5.87 mV, ff_cold     45.9 mV
 area                   at most 30000 um2                                                     27691 um2            2309 um2
-ripple (s)             at most 60 mV                     74.61    12.36    11.23    99.14    99.14 mV, ff_cold    missed
-ripple_slow_clock (s)  at most 60 mV      1 MHz          190.76                              238.00 mV, 100 kHz   missed
-                                          100 kHz        238.00
-undershoot (s)         at most 300 mV     VIN 1.62 V     1073.94  1030.26  1042.98  1088.84  1088.84 mV, ff_cold  missed
-error_1v5 (s)          -40 to 40 mV       VIN 1.5 V               1.57                       1.57 mV, ss_hot      38.4 mV
-idle_error_tight (s)   -40 to 40 mV                      35.41    17.51    21.35    53.06    53.06 mV, ff_cold    missed
+ripple (s)             at most 60 mV                     58.79    12.69    27.36    117.47   117.47 mV, ff_cold   missed
+ripple_slow_clock (s)  at most 60 mV      1 MHz          161.86                              183.08 mV, 100 kHz   missed
+                                          100 kHz        183.08
+undershoot (s)         at most 300 mV     VIN 1.62 V     1059.56  991.32   1031.50  1091.09  1091.09 mV, ff_cold  missed
+error_1v5 (s)          -40 to 40 mV       VIN 1.5 V               3.32                       3.32 mV, ss_hot      36.7 mV
+idle_error_tight (s)   -40 to 40 mV                      20.16    8.28     7.21     5.87     20.16 mV, tt         19.8 mV
 =====================  =================  =============  =======  =======  =======  =======  ===================  =========
+
+iq holds by 0.29 uA at ff_cold, where the low-res bleed draws about 48 uA of the 59.71 uA, and start-up with no load is at most 27 cycles against 64. The bleed of 4 um is what lets the regulator start with no load (section 4.3 and the power array sizing datasheet, section 12), and it also moves the error at 0.5 mA, which it loads with about 41 uA more.
 
 (s) marks a stretch row. The error rows are in mV, iq in uA and startup in cycles. Each corner runs at its own VIN (tt 1.8 V, ss_hot and ss_cold 1.62 V, ff_cold 1.98 V) unless the point names another, and every row runs at VREF 1.2 V and 10 MHz unless it names another clock. The mismatch samples are signoff's fixed-seed samples 1 to 3 at tt.
 
-The table that ``make tables`` writes from the same run gives every value with the point it was run at.
+The table that ``make tables`` writes from the same run gives every value with the point it was run at. It names commit 1ceb209, where it was written, and no design file changed between be0031e and 1ceb209.
 
 .. include:: tables/ldo_figures.rst
 
@@ -218,17 +220,18 @@ In the ``load`` bench at ss_cold and VIN 1.62 V, where the array carries least, 
 4.3 Stretch rows not met
 ------------------------
 
-Four stretch rows miss, each listed in ``signoff/pending`` with its figure.
+Three stretch rows miss, each listed in ``signoff/pending`` with its figure.
 
-- ripple (``miss:ldo_ripple``): at ss_hot and ss_cold, at VIN 1.62 V, the limit cycle at 0.5 mA has a period of two cycles, one unit on and then off, and VREG moves 11 to 12 mV. At tt and ff_cold, at VIN 1.8 and 1.98 V, a unit carries more and the limit cycle spans several units and cycles (10 cycles at tt, 4 at ff_cold), and VREG swings 74.6 and 99.1 mV peak to peak. Smaller units with a larger N, a larger C or a faster clock would each lower a unit's step a cycle.
-- ripple_slow_clock (``miss:ldo_ripple_slow_clock``): at 1 MHz and 100 kHz a unit or the direct switch acts for a whole cycle of 1 or 10 us against the same 100 pF, so VREG moves by 190.8 and 238.0 mV a cycle at tt. Regulation is specified at 10 MHz, and these figures are characterisation.
-- undershoot (``miss:ldo_undershoot``): after 24 cycles at 0.1 mA the count has fallen by 24 units, and the step back to 1 mA finds too few units on. The block's own capacitance of about 100 pF loses 0.9 mA for 100 ns, about 0.9 V, in the first cycle, and the controller adds one unit a cycle, so VREG falls to the compliant load's knee, 0.11 to 0.17 V, before the array catches up. Finding R11 of the design review table expects the row to stay unmet at about 100 pF. A larger step on a large error, such as a coarse and a fine array, would be the lever, and it changes the topology.
-- idle_error_tight (``miss:ldo_idle_error_tight``): with no load the limit cycle is one-sided. A low decision turns on the direct switch and a unit, which lift VREG, and only the bleed brings it down again, one pulse every 12 cycles at tt (section 5.2). At ff_cold a unit's step is largest, and the error is 53.1 mV against the stretch limit of 40 mV. The binding row idle_error (-40 to 150 mV) holds with 57.5 mV of margin at its worst corner.
+- ripple (``miss:ldo_ripple``): at VIN 1.62 V the limit cycle at 0.5 mA moves VREG by 12.7 mV at ss_hot and 27.4 mV at ss_cold, and at tt, at VIN 1.8 V, by 58.8 mV, inside the row. At ff_cold, at VIN 1.98 V, a unit carries most and the limit cycle spans several units and cycles, and VREG swings 117.5 mV peak to peak. Smaller units with a larger N, a larger C or a faster clock would each lower a unit's step a cycle.
+- ripple_slow_clock (``miss:ldo_ripple_slow_clock``): at 1 MHz and 100 kHz a unit or the direct switch acts for a whole cycle of 1 or 10 us against the same 100 pF, so VREG moves by 161.9 and 183.1 mV a cycle at tt. Regulation is specified at 10 MHz, and these figures are characterisation.
+- undershoot (``miss:ldo_undershoot``): after 24 cycles at 0.1 mA the count has fallen by 24 units, and the step back to 1 mA finds too few units on. The block's own capacitance of about 100 pF loses 0.9 mA for 100 ns, about 0.9 V, in the first cycle, and the controller adds one unit a cycle, so VREG falls to 0.11 to 0.21 V, near the compliant load's knee, before the array catches up. Finding R11 of the design review table expects the row to stay unmet at about 100 pF. A larger step on a large error, such as a coarse and a fine array, would be the lever, and it changes the topology.
+
+The own stretch row idle_error_tight (within 40 mV with no load) is met at every corner, at most 20.2 mV at tt, because the bleed of about 41 uA brings VREG down within a few cycles of each pulse of the direct switch and a unit.
 
 4.4 Slower clocks
 -----------------
 
-Regulation is specified at 10 MHz. At 1 MHz and 100 kHz a unit or the direct switch acts for a whole cycle of 1 or 10 us against the same capacitance, so the figures there are characterisation. Those at tt are listed below: ``reg`` from ``signoff run signoff/ldo.toml`` at commit 41bad1f (the ripple_slow_clock row's runs), ``load`` (VIN 1.62 V) and ``idle`` from ``signoff sim`` at the same commit (section 6.2).
+Regulation is specified at 10 MHz. At 1 MHz and 100 kHz a unit or the direct switch acts for a whole cycle of 1 or 10 us against the same capacitance, so the figures there are characterisation. Those at tt of the regulator with its earlier bleed of 25 um are listed below: ``reg`` from ``signoff run signoff/ldo.toml`` at commit 41bad1f (the ripple_slow_clock row's runs), ``load`` (VIN 1.62 V) and ``idle`` from ``signoff sim`` at the same commit (section 6.2).
 
 ==============  ==========  ==========  ==========
 Figure          10 MHz      1 MHz       100 kHz
@@ -242,16 +245,18 @@ idle error_mv   35.57       171.86      204.03
 iq_ua           14.44       8.16        7.90
 ==============  ==========  ==========  ==========
 
-At 0.5 mA the loop's mean sits 83 to 90 mV under VREF at the slower clocks, outside the band of 40 mV, so ``settle_cycles`` prints one more than the run's 96 cycles. With no load the one-sided limit cycle lifts VREG 172 and 204 mV above VREF, past the +150 mV that the own idle_error row allows at 10 MHz. iq falls with the clock, because the controller's and the comparator's shares scale with it.
+At 0.5 mA the loop's mean sits 83 to 90 mV under VREF at the slower clocks, outside the band of 40 mV, so ``settle_cycles`` prints one more than the run's 96 cycles. With no load the one-sided limit cycle lifts VREG 172 and 204 mV above VREF, past the +150 mV that the own idle_error row allows at 10 MHz. iq falls with the clock, because the controller's and the comparator's shares scale with it. With the 4 um bleed, ``signoff run signoff/ldo.toml`` at commit be0031e gives ``reg`` at tt a ripple of 161.9 mV at 1 MHz and 183.1 mV at 100 kHz (section 4.2), and the other figures of the table were not run again.
 
 4.5 Crossings
 -------------
 
-``make crossings`` runs the regulator's shortest bench, ``idle``, at the five crossings of the specification's ranges through ``signoff/crossings/ldo_crossings.toml``, whose rows repeat the limits of iq and idle_error at each crossing's own VIN. The figures of ``signoff run signoff/crossings/ldo_crossings.toml`` at commit f50ed1b are listed below.
+``make crossings`` runs the regulator's shortest bench, ``idle``, at the five crossings of the specification's ranges through ``signoff/crossings/ldo_crossings.toml``, whose rows repeat the limits of iq, startup_no_load and idle_error at each crossing's own VIN. The figures of ``signoff run signoff/crossings/ldo_crossings.toml`` at commit 1ceb209, with only documents changed in the tree, are listed below.
 
 .. include:: tables/ldo_crossings_figures.rst
 
-Both rows hold at every crossing, and the run ends in SIGNOFF PASS. The idle error is largest at fast_passives (62.1 mV, ff at 1.98 V and 27 C with res and cap high), 87.9 mV inside the row's +150 mV, where a unit's step is large and the high-res bleed brings VREG down most slowly. It is 9 mV above the ff_cold figure of the sign-off corners, so the own stretch row ``idle_error_tight`` would also miss there. iq is highest at slow_passives (15.28 uA), where the low-res bleed draws most. The five runs took 1651 s on two cores beside other runs.
+Every row holds at every crossing, and the run ends in SIGNOFF PASS. With no load VREG settles in 22 to 25 cycles. iq is highest at slow_passives (57.12 uA, ss at 1.62 V and 27 C with res and cap low), where the low-res bleed draws most, 2.9 uA inside the row. The idle error is largest at fast_passives (23.3 mV, ff at 1.98 V and 27 C with res and cap high), where a unit's step is large and the high-res bleed brings VREG down most slowly. The five runs took 47 minutes of wall time beside the sign-off run and other runs.
+
+The crossings pair each process with one resistor corner. ``idle`` was also run on the same extracted netlist at ss and at ff, each at 100 C and VIN 1.98 V with res and cap low, through a configuration that is not kept (``signoff sim`` with two such corners, at commit 1ceb209). It settled in 23 and 21 cycles with idle errors of 25.6 and 7.5 mV, and iq was 57.76 and 59.84 uA, the latter 0.16 uA inside the row: with res low the bleed alone draws about 48 uA, and the controller draws most at 100 C and 1.98 V. The sizing study's grid, whose misses are listed as ``miss:ldo_sizing_grid_bleed``, puts iq past the row at other points of this kind (power array sizing datasheet, section 12).
 
 4.6 Characterisation
 --------------------
@@ -272,7 +277,7 @@ The figures of ``idle`` at 10 MHz are listed below.
 
 Every binding row's limit holds at both VIN ends. At VIN 1.98 V each unit carries more current, so the ripple at 0.5 mA rises to 85 to 148 mV and the idle error to 45 to 65 mV. The error at 0.5 mA is most negative at tt and 1.98 V (-19.69 mV), and the idle error largest at ss_hot and 1.98 V (65.25 mV).
 
-The 24 runs at 1 MHz took 59 minutes on the same six cores, started at commit cd62dc2 with this datasheet's edits uncommitted, and their tables were written at commit 1ab4ffe, which changed no design file. Regulation is specified at 10 MHz, and ``signoff sim`` exits 1 at 1 MHz because figures there pass the 10 MHz rows' limits. The figures of ``reg`` at 1 MHz are listed below.
+The 24 runs at 1 MHz were made on the regulator with its earlier bleed of 25 um and have not been run again with the 4 um bleed. They took 59 minutes on six cores, started at commit cd62dc2 with this datasheet's edits uncommitted, and their tables were written at commit 1ab4ffe, which changed no design file. Regulation is specified at 10 MHz, and ``signoff sim`` exits 1 at 1 MHz because figures there pass the 10 MHz rows' limits. The figures of ``reg`` at 1 MHz are listed below.
 
 .. include:: tables/ldo_characterise_reg_1mhz.rst
 
@@ -292,16 +297,16 @@ At 1 MHz a unit or the direct switch acts for a whole microsecond, and at VIN 1.
 5.1 Loop model
 --------------
 
-The sizing study's cycle-level loop model (``tahlib/sizing/loop.py``) was run on the same cases as the ``reg`` bench by ``python -m tahlib.sizing.beside``, which reads signoff's values.csv: each corner at its own VIN, 0.5 mA, 10 MHz, the release a quarter of a period after a rising edge as the decks give it, and a comparator offset of 2.35 mV, the extracted comparator's trip point at tt (comparator datasheet). Its figures beside those of ``signoff run signoff/ldo.toml`` at commit 41bad1f are listed below, with the study's tolerance (settle cycles within 4 cycles and 25%, error within 10 mV, ripple within 30%).
+The sizing study's cycle-level loop model (``tahlib/sizing/loop.py``) was run on the same cases as the ``reg`` bench by ``python -m tahlib.sizing.beside``, which reads signoff's values.csv: each corner at its own VIN, 0.5 mA, 10 MHz, the release a quarter of a period after a rising edge as the decks give it, and a comparator offset of 2.35 mV, the extracted comparator's trip point at tt (comparator datasheet). Its figures beside those of ``signoff run signoff/ldo.toml`` at commit be0031e are listed below (the table names commit 1ceb209, where it was written, whose design files are those of be0031e), with the study's tolerance (settle cycles within 4 cycles and 25%, error within 10 mV, ripple within 30%).
 
 .. include:: tables/ldo_beside.rst
 
-Every figure agrees within the study's tolerance at every corner, and the settle cycles agree exactly. The errors of the two differ by 0.2 to 0.6 mV.
+Every figure agrees within the study's tolerance at every corner, and the settle cycles agree exactly. The errors of the two differ by 0.0 to 0.8 mV.
 
 5.2 iq and its parts
 --------------------
 
-The ``idle`` bench at tt gives iq = 14.44 uA over cycles 64 to 96 in ``signoff run signoff/ldo.toml`` at commit 41bad1f. Its parts at tt, VIN 1.8 V and 10 MHz are listed below.
+The parts of iq were compared with the bench on the regulator with its earlier bleed of 25 um. The ``idle`` bench at tt gave iq = 14.44 uA over cycles 64 to 96 in ``signoff run signoff/ldo.toml`` at commit 41bad1f. Its parts at tt, VIN 1.8 V and 10 MHz are listed below.
 
 ==================================  ==========  ====================================================================
 Part                                Current     Source
@@ -413,6 +418,8 @@ The array is four times larger because its 1.8 V switches have only 0.42 V from 
 
 6 Costs
 =======
+
+The costs below were measured on the regulator with its earlier bleed of 25 um, except where a run names commit be0031e or later. With the 4 um bleed the no-load limit cycle moves more often, and an ``idle`` run at tt and VIN 1.98 V took 22492 time points and 86722 iterations, against 18825 and 64984 with the 25 um bleed (``signoff sim signoff/ldo.toml idle --corner tt --at vdd=1.98``, both on this machine beside other runs), 19% more points. The copy of the ``reg`` deck at tt of section 2.2 took 23194 time points over its 96 cycles.
 
 6.1 Layout checks
 -----------------

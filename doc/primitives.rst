@@ -457,21 +457,21 @@ The array carries least current at ss and -40 C, which the locked corners leave 
 12.3 Figures
 ------------
 
-The figures of ``signoff run signoff/primitives.toml`` at commit ecef41b are listed below, with the sizing model at N + D = 58 (``tahlib/sizing/model.json``, VREF 1.2 V), because the direct switch has the unit's size and conducts whenever VREG is low. The array is extracted with wire and contact resistance (``[[cell]]`` entry of the configuration). On its schematic the bench gives the model's current to 0.0001%.
+The figures of ``signoff run signoff/primitives.toml`` at commit ecef41b are listed below, with the bleed and the leakage of the 4 um bleed from the same command at commit 2b964dc, and with the sizing model at N + D = 58 (``tahlib/sizing/model.json``, VREF 1.2 V), because the direct switch has the unit's size and conducts whenever VREG is low. The array is extracted with wire and contact resistance (``[[cell]]`` entry of the configuration). On its schematic the bench gives the model's current to 0.0001%.
 
 ===========  ==========  ===========  ==========  ==========  ==========
 Corner       imax_ma     Model (mA)   Difference  bleed_ua    leak_pct
 ===========  ==========  ===========  ==========  ==========  ==========
-tt           1.6650      1.7108       -2.7%       6.514       
-ss_hot       1.4695      1.5050       -2.4%       5.665       
-ss_cold      1.3078      1.3363       -2.1%       5.665       
-ff_cold      1.8508      1.9076       -3.0%       7.663       
-ff_hot_high  2.0650      2.1353 (1)   -3.3%       5.665       0.465
+tt           1.6650      1.7108       -2.7%       40.97       
+ss_hot       1.4695      1.5050       -2.4%       35.67       
+ss_cold      1.3078      1.3363       -2.1%       35.64       
+ff_cold      1.8508      1.9076       -3.0%       48.18       
+ff_hot_high  2.0650      2.1353 (1)   -3.3%       35.67       0.0739
 ===========  ==========  ===========  ==========  ==========  ==========
 
 (1) The model has no ff, 100 C corner, so the figure is the bench on the schematic.
 
-Every corner is inside the 5% of the model, and the least current, 1.308 mA at ss_cold, clears the 1 mA row by 31%. The bleed is the sizing study's ngspice table at each res corner (6.516, 5.666 and 7.666 uA for nominal, high and low res) less 0.02 to 0.04% for its contact heads. The array's off-state VIN current at ff, 100 C and 1.98 V is 26 nA, 0.47% of the bleed, so the bleed sinks over 200 times the leakage against the row's ten.
+Every corner is inside the 5% of the model, and the least current, 1.308 mA at ss_cold, clears the 1 mA row by 31%. The bleed is the sizing study's ngspice table at each res corner (41.04, 35.69 and 48.31 uA for nominal, high and low res) less 0.06 to 0.27% for its contact heads, which the bleed row allows for with 0.5% at its low end. The array's off-state VIN current at ff, 100 C and 1.98 V is 26 nA, 0.074% of the bleed, so the bleed sinks over 1000 times the leakage against the row's ten.
 
 The new runs cost little. One ``array`` run takes about 1 s and one ``tile`` run under 1 s, ``signoff sim`` of either at all five corners 3 to 6 s, and the whole ``signoff run signoff/primitives.toml`` with 16 cells, 15 rows at five corners and four faults took 57 s of wall time on 8 cores at commit ecef41b (56 s with the array extracted with capacitance only, at 28e2ba2). On a clean clone of commit a3a8a10 with an empty HOME, ``.ci/run`` passed with a CI wall time of 542 s, against 540 s at commit 40682c1. The primitives run is much shorter than the controller's sign-off, which runs beside it.
 

@@ -9,7 +9,7 @@ The study wrote ``rtl/ldo_ctrl_params.vh`` (N and D), ``tahlib/sizing/choice.jso
 1 Result
 ========
 
-The study chose the design below. It meets every row of the grid at its worst point with the controller's and comparator's supply measured at the chosen N (sections 5 and 6).
+The study chose the design below. The search chose a bleed of 25 um, with which the design met every row of the grid at its worst point (sections 5 and 6), and the bleed was then set to 4 um for start-up with no load, with which it misses three of the grid's accept limits (section 12).
 
 ======================  ==============================================================
 Part                    Choice
@@ -17,7 +17,7 @@ Part                    Choice
 unit                    one pfet_01v8, W 0.42 um, L 0.18 um, with a 2 x 1.0/0.5 um moscap
 N                       57 units
 direct switch           D = 1, one pfet_01v8 of the unit's size (D s = 1.00 unit)
-bleed                   one res_xhigh_po_0p35, L 25 um, VREG to VSS (6.5 uA at 1.2 V, tt)
+bleed                   one res_xhigh_po_0p35, L 4 um, VREG to VSS (41.0 uA at 1.2 V, tt)
 decoupling C            36 tiles of one 20 x 20 um MiM over four 8 x 8 um moscaps at a
                         21.5 um pitch: 16641 um2, 100.8 pF at 1.2 V and tt with the units
 controller              ``ldo_ctrl`` at N = 57, D = 1: 119.68 x 60 um
@@ -162,7 +162,7 @@ The reason is the step: the step that one unit makes in the settled VREG is its 
 
 - unit width and length (7 sizes): only the 0.42/0.18 um unit (N = 57) was accepted. The 0.42/0.20 um unit (N = 63) comes next, each of its candidates missing at least one row, and every candidate of the other five sizes misses the startup or error row.
 - D s (1.0 or about 0.5): no candidate with the half-size direct switch was accepted. With the chosen unit, bleed and C it never settles at its worst point, errs by up to +41.5 mV and reaches an idle error of +162 mV.
-- bleed (10 to 25 um): a shorter bleed draws more (iq), a longer one lifts the idle error; 20 and 25 um are accepted with the chosen unit, and 15 um fails iq (55.3 uA).
+- bleed (10 to 25 um): a shorter bleed draws more (iq), a longer one lifts the idle error; 20 and 25 um are accepted with the chosen unit, and 15 um fails iq (55.3 uA). Section 12 runs the bleed again for start-up with no load.
 - C (32 to 38 tiles): C sets the lag of VREG behind the array, and the area row caps it at 36 tiles.
 
 8 Slower clocks
@@ -238,3 +238,33 @@ The project's cost budget allows 3.5 s a regulator cycle at every clock, with pa
 -------
 
 None of the study's runs is part of CI; its tests are (``tests/test_sizing_*.py``, ``tests/test_supply.py`` and ``tests/test_flow_netlist.py``, with one short supply run at tt). On a clean clone of commit 40682c1 with an empty HOME, ``.ci/run`` passed with a wall time of 540 s (524 s at commit 1fce6fe), against 281 s before the study: the controller's flow and sign-off at N = 57, and the tests (638 in 235 s), which now run after the build because some of them read the routed controller.
+
+12 Bleed for start-up with no load
+==================================
+
+The specification's start-up row names no load, so it binds with none as well as at 0.5 mA. With the 25 um bleed that the search chose, the extracted regulator missed it: ``idle`` never settled within 96 cycles at tt and ff_cold and settled in 65 and 72 cycles at ss_hot and ss_cold. With no load only the bleed brings VREG down after each low decision, so the mean sat about half a pulse above VREF, and the start-up overshoot of 0.3 to 0.5 V took 58 to 68 cycles to bleed away. The grid had no row for start-up with no load, and it now holds ``startup_no_load``, the idle schedule's settle cycles with the start-up row's accept limit of 48 cycles. The loop model gives the extracted figures on the 25 um design (never, 66, 73 and never cycles at the four corners with an offset of 2 mV).
+
+The model was run on the chosen unit, N and C with other bleeds and both direct switches, with the supply of the counter controller (section 6). The table below gives, for each, the bleed at 1.2 V and tt; the worst settle cycles with no load and at 0.5 mA over 56 points (the four sign-off corners at VIN 1.62 and 1.98 V, tt at 1.8 V and the five crossings, each at offsets of -3, 0, 2.35 and 5 mV, released 0.75 of a period after a rising edge); and over the whole grid of 410 points, the points past 48 cycles with no load, the worst error at 0.5 mA and the worst iq.
+
+==================  ===========  ==============  ==============  ==============  ============  ========
+Bleed, direct       Bleed at tt  No load, worst  0.5 mA, worst   No load, grid   Error, grid   iq, grid
+                    (uA)         (cycles)        (cycles)        (points > 48)   (mV)          (uA)
+==================  ===========  ==============  ==============  ==============  ============  ========
+3 um, unit          54.91        never           34              61              29.3          84.8
+4 um, unit          41.04        27              34              37              31.3          65.6
+4.25 um, unit       38.60        58              34              33              29.6          62.0
+4.5 um, unit        36.44        never           93              42              -34.1         58.9
+5 um, unit          32.77        never           34              39              -24.8         54.7
+6 um, unit          27.27        never           34              61              -30.7         47.3
+8 um, unit          20.42        never           33              120             -31.5         38.5
+10 um, unit         16.32        never           33              140             -33.6         34.5
+15 um, unit         10.87        never           33              199             31.4          29.6
+25 um, unit         6.52         never           33              379             -22.6         21.9
+5 um, half          32.77        never           94              76              38.7          57.5
+6 um, half          27.27        46              94              44              33.1          48.4
+8 um, half          20.42        never           34              30              30.1          39.0
+==================  ===========  ==============  ==============  ==============  ============  ========
+
+Only the 4 um bleed with the unit-sized direct switch settles at all 56 points with no load and at 0.5 mA. A longer bleed leaves late excursions of the running mean at VIN 1.98 V, where one pulse of the direct switch and a unit lifts VREG most, and a shorter one draws more and still leaves points that never settle. The direct switch at twice the unit's length settles with no load with a 6 um bleed, but ``reg`` at 0.5 mA then settles only after 94 cycles at some of the points. ``python -m tahlib.sizing --bleed 4`` therefore wrote the committed choice again with a bleed of 4 um, after running it on the grid at commit db2e483. The command exits 1, as the search does when no candidate is accepted, because the design misses three of the grid's accept limits: ``startup_no_load`` at 37 of 410 points (never at tt, 1.98 V, res and cap low), the error margin (31.3 mV against 30 mV, at tt, 1.98 V, res and cap high, +13.2 mV) and the iq budget (65.6 uA at ss, 100 C, 1.98 V, res low, against 52 uA). The grid's points off the sign-off corners and crossings are not run on the extracted regulator, and these misses are listed as ``miss:ldo_sizing_grid_bleed``. The bleed also takes the 8 uA that the study kept of the iq row for the phase 2 bandgap.
+
+The supply figures of section 6 were measured again at commit db2e483 for the counter controller that replaced the shift register after the search (``python -m tahlib.sizing.supply``, 38.6 minutes on 4 workers). At tt, 1.8 V and 10 MHz the controller draws 6.60 uA where the shift register drew 26.6 uA, and 5.44 to 9.25 uA over the other conditions (``tahlib/sizing/supply.json``). The tables of sections 5 and 6 are those of the search run, with the shift register's supply.
