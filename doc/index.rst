@@ -85,10 +85,11 @@ The pending list holds the open items below for the regulator, each with its fig
 Row                                    Reason
 =====================================  ==================================================================
 miss:ldo_ripple                        stretch row: 117.5 mV at ff_cold against 60 mV
-miss:ldo_ripple_slow_clock             stretch row: 238 mV at 100 kHz against 60 mV
-miss:ldo_undershoot                    stretch row: 1089 mV at ff_cold against 300 mV
+miss:ldo_ripple_slow_clock             stretch row: 183.1 mV at 100 kHz against 60 mV
+miss:ldo_undershoot                    stretch row: 1091 mV at ff_cold against 300 mV
 miss:ldo_cycle_cost                    one extracted cycle costs 7.6 s alone against the 3.5 s budget
 miss:ldo_sizing_grid_bleed             the sizing grid with the 4 um bleed misses three of its own limits
+miss:ci_eight_cores                    CI took 4368 s on 8 cores against 60 minutes, beside other runs
 miss:ci_fault_eight_cores              CI with the fault took 3034 s on 8 cores against 45 minutes
 miss:ci_two_cores                      CI took 8050 s on two cores against 60 minutes
 miss:ldo_load_step_sensitivity         load at ff_cold moves 2.6 mV when the step is halved

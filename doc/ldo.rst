@@ -263,7 +263,7 @@ The crossings pair each process with one resistor corner. ``idle`` was also run 
 
 ``make characterise`` runs each bench at every corner and at both ends of VIN, 1.62 and 1.98 V, with VREF at 1.2 V and clocks of 10 MHz, 1 MHz and 100 kHz, one ``signoff sim signoff/ldo.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --at fclk_mhz=F --at vref=1.2 --at vdd=1.62,1.98 --samples 0`` for each bench and clock. It then runs ``reg`` at 10 MHz and VIN 1.62 V over 40 fixed-seed mismatch samples at each corner (``make characterise-mc``). ``doc/characterise.py`` writes one table for each bench and clock from the run's values.csv, with the command and the commit in its first line, and fails where a corner, a VIN end, a figure or a sample is missing or a value cannot be read. Its mismatch table names the sample with the least margin at each corner. ``make characterise CLOCKS=10.0`` runs one clock alone.
 
-The 24 runs at 10 MHz took 55 minutes on six cores (``taskset -c 2-7``), 286 minutes of transient time in all, at commit f50ed1b with the characterisation target not yet committed. Where a point is that of a sign-off row, the figures equal those of section 4.2. The figures of ``reg`` at 10 MHz are listed below.
+The 24 runs at 10 MHz were made with ``make characterise CLOCKS=10.0 CORES=8``, started at commit 1ceb209 with only documents changed in the tree, and took 87 minutes of wall time beside the sign-off and crossing runs and, at the end, CI. Their tables were written at commit 8f108e8, which changed no design file. Where a point is that of a sign-off row, the figures equal those of section 4.2. The figures of ``reg`` at 10 MHz are listed below.
 
 .. include:: tables/ldo_characterise_reg_10mhz.rst
 
@@ -275,7 +275,7 @@ The figures of ``idle`` at 10 MHz are listed below.
 
 .. include:: tables/ldo_characterise_idle_10mhz.rst
 
-Every binding row's limit holds at both VIN ends. At VIN 1.98 V each unit carries more current, so the ripple at 0.5 mA rises to 85 to 148 mV and the idle error to 45 to 65 mV. The error at 0.5 mA is most negative at tt and 1.98 V (-19.69 mV), and the idle error largest at ss_hot and 1.98 V (65.25 mV).
+Every binding row's limit holds at both VIN ends. With no load VREG settles in 20 to 27 cycles at every corner and VIN end, with idle errors of -2.2 to 8.3 mV, and iq is 43.2 to 59.7 uA, the most at ff_cold and 1.98 V, where the low-res bleed draws most. At VIN 1.98 V each unit carries more current, so the ripple at 0.5 mA rises to 69 to 142 mV, the error at 0.5 mA reaches 18.56 mV (tt) and the droop at 1 mA 13.10 mV (ff_cold).
 
 The 24 runs at 1 MHz were made on the regulator with its earlier bleed of 25 um and have not been run again with the 4 um bleed. They took 59 minutes on six cores, started at commit cd62dc2 with this datasheet's edits uncommitted, and their tables were written at commit 1ab4ffe, which changed no design file. Regulation is specified at 10 MHz, and ``signoff sim`` exits 1 at 1 MHz because figures there pass the 10 MHz rows' limits. The figures of ``reg`` at 1 MHz are listed below.
 
@@ -511,8 +511,11 @@ Run                             Commit           CI wall time  Regulator sign-of
 8 cores, with the fault         1ab4ffe          3034 s        2925 s              2211 s       713 s   
 two cores (taskset -c 0,1)      416cc9b          6905 s                            6720 s       release only
 two cores, with the fault       f50ed1b          8050 s        7315 s              6482 s       832 s
+8 cores, with the fault         8f108e8          4368 s        4188 s              3298 s       890 s
 ==============================  ===============  ============  ==================  ===========  =========
 
 On 8 cores CI took 3034 s at commit 1ab4ffe, within its limit of 60 minutes and past the 45 minutes set for CI with the fault. Every configuration but the primitives' passed, and CI printed what caught each planted fault, ``spec:error_tt: 81.0099 mV`` for the half-width input among them. The regulator's 18 bench runs went in three waves of 8, 8 and 2 and took 2211 s, with the tests (583 s, 1011 passed and one expected failure) and the other configurations beside the first wave, and its drc took 902 s beside them. signoff then ran the fault's ``reg`` run at tt alone, 713 s with its build and extraction, while seven cores stood idle. The critical path is the benches' 13912 s of transient time spread over 8 cores (29 minutes packed perfectly), the fault's single run of about 12 minutes after them and the build, so CI with the fault cannot end within 45 minutes on 8 cores at the present cost a cycle however the runs are arranged. A ninth worker (``-j 9``) would put the 18 runs in two waves in place of three, which was not measured. ``miss:ci_fault_eight_cores`` holds the figure, and ``ldo_ref`` is not filed, because the measured CI with the fault already passes the 50 minutes that it would need before its own runs.
+
+At commit 8f108e8, with the 4 um bleed, CI took 4368 s on 8 cores, past its limit of 60 minutes, and passed: SIGNOFF PASS for the regulator, the comparator and the controller, SIGNOFF OPEN for the primitives (the rows of phase 2 only), and 1034 tests. Two ``idle`` runs of the characterisation (ff_cold, both VIN ends) ran beside it for its first 35 minutes, so its figures are those of a shared machine; the regulator's benches took 3298 s against 2211 s at commit 1ab4ffe, and a run with the machine to itself was not made. The two-core run was not made again with the 4 um bleed.
 
 On two cores CI took 8050 s at commit f50ed1b, against 60 minutes. The regulator's sign-off took 7315 s alone on both cores, its drc 757 s beside the benches, and then the tests (392 s, 995 passed and one expected failure), the comparator's sign-off (606 s), the primitives' (284 s) and the controller's (228 s) ran side by side. Every configuration but the primitives' passed. The primitives' ended in SIGNOFF OPEN with only the rows of the pnp array and the resistor ladder open, which are listed until phase 2 builds them. The regulator's 1760 bench cycles and the fault's 98 need at least 118 minutes on two cores at 7.6 s a cycle, so CI on two cores cannot end within 60 minutes until a cycle is about 2.3 times cheaper or the benches run fewer cycles for the same windows. The measured step sizes failed the agreement rule (section 5.6), and the levers not yet tried are one start-up a corner that the three schedules follow in turn, and a smaller transistor count in the extracted netlist, in which the controller's 1286 transistors are 82% of the 1566. ``miss:ci_two_cores`` holds the figure.
