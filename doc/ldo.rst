@@ -419,7 +419,7 @@ The array is four times larger because its 1.8 V switches have only 0.42 V from 
 6 Costs
 =======
 
-The costs below were measured on the regulator with its earlier bleed of 25 um, except where a run names commit be0031e or later. With the 4 um bleed the no-load limit cycle moves more often, and an ``idle`` run at tt and VIN 1.98 V took 22492 time points and 86722 iterations, against 18825 and 64984 with the 25 um bleed (``signoff sim signoff/ldo.toml idle --corner tt --at vdd=1.98``, both on this machine beside other runs), 19% more points. The copy of the ``reg`` deck at tt of section 2.2 took 23194 time points over its 96 cycles.
+The costs below were measured on the regulator with its earlier bleed of 25 um, except where a run names commit be0031e or later. With the 4 um bleed the no-load limit cycle moves more often, and an ``idle`` run at tt and VIN 1.98 V took 22492 time points and 86722 iterations, against 18825 and 64984 with the 25 um bleed (``signoff sim signoff/ldo.toml idle`` at tt and VIN 1.98 V, the 4 um run in a copy of the tree at commit db2e483 whose layout has the shapes of be0031e, both on this machine beside other runs), 19% more points. The copy of the ``reg`` deck at tt of section 2.2 took 23194 time points over its 96 cycles.
 
 6.1 Layout checks
 -----------------
