@@ -40,7 +40,7 @@ decap_tile          6 x 6 MiM units of 20 x 20 um over 48     16370.12     TOP B
                     moscap fingers of 24/8 um
 ==================  ========================================  ===========  ==============================  =================  =======
 
-The regulator is laid out whole from these cells, the comparator and the routed controller, and signed off in ``signoff/ldo.toml`` for DRC, LVS, extraction, area and the rows of its three benches, which run the extracted block from reset at four corners. Its area and verdict are those of ``signoff run signoff/ldo.toml`` at commit be0031e: every binding row is met at every corner, start-up with no load among them, every layer's density is under the kit's bound, and the verdict is SIGNOFF PASS (regulator datasheet, section 3). iq is 59.71 uA at ff_cold against 60 uA. The block is handed over with its LEF abstract ``views/ldo.lef`` and its behavioural model ``views/ldo.v``.
+The regulator is laid out whole from these cells, the comparator and the routed controller, and signed off in ``signoff/ldo.toml`` for DRC, LVS, extraction, area and the rows of its three benches, which run the extracted block from reset at four corners. Its area and verdict are those of ``signoff run signoff/ldo.toml`` at commit be0031e: every binding row is met at every corner, start-up with no load among them, every layer's density is under the kit's bound, and the verdict is SIGNOFF PASS (regulator datasheet, section 3). iq misses its 60 uA row at ff, 100 C and VIN 1.98 V with res and cap low, where it is 60.30 uA over whole periods of the no-load limit cycle (``ldo:spec:iq_hot`` in ``signoff/pending``). The block is handed over with its LEF abstract ``views/ldo.lef`` and its behavioural model ``views/ldo.v``.
 
 ==================  ========================================  ===========  ==============================  =================  =======
 Cell                Size                                      Area (um2)   Pins                            Configuration      Verdict

@@ -173,10 +173,10 @@ Bench    Schedule after the release (cycles)             Prints
 =======  ==============================================  ===========================================================
 reg      0.5 mA to 96                                    ``settle_cycles``; ``error_mv`` and ``ripple_mv`` over 64 to 96
 load     1 mA to 64, 0.1 mA to 88, 1 mA to 104           ``droop_1ma_mv`` over 48 to 64; ``undershoot_mv`` over 88 to 104
-idle     no load to 96                                   ``settle_cycles``; ``iq_ua`` and ``error_mv`` over 64 to 96
+idle     no load to 96                                   ``settle_cycles``; ``error_mv`` over 64 to 96; ``iq_ua`` over whole periods
 =======  ==============================================  ===========================================================
 
-Each deck writes VREG, VREF, the VIN current and RST_N, and ``benches/ldo/post.py`` prints the figures with the functions of the sizing study's loop model (``tahlib/sizing/figures.py``), so that both are measured alike. Cycles are counted from RST_N's crossing of half its level. A cycle's mean is taken over one whole period, and ``settle_cycles`` is the first cycle after which the 8-cycle running mean stays within 40 mV of VREF to the end; a run that never settles prints one more than its cycles. The script fails the run when VREG falls below -0.3 V, when the waveform ends before the bench's cycles, and on a missing, short or garbled waveform file (``tests/test_ldo_post.py``).
+Each deck writes VREG, VREF, the VIN current and RST_N, and ``benches/ldo/post.py`` prints the figures with the functions of the sizing study's loop model (``tahlib/sizing/figures.py``), so that both are measured alike, except iq, which the model takes over cycles 64 to 96. Cycles are counted from RST_N's crossing of half its level. A cycle's mean is taken over one whole period, and ``settle_cycles`` is the first cycle after which the 8-cycle running mean stays within 40 mV of VREF to the end; a run that never settles prints one more than its cycles. ``iq_ua`` is the mean VIN current over the whole periods of the no-load limit cycle that follow start-up and end at cycle 96, because a pulse cycle draws about four times the current of the cycles between pulses, and a window that cuts a period reads up to about 3 uA off. The period is the shortest with which the cycle means of VREG and of the VIN current repeat within 1 mV and 1 uA, and ``iq_period_cycles`` and ``iq_window_cycles`` give it and the cycles averaged. The script fails the run where VREG never settles with no load or no period repeats twice after start-up, when VREG falls below -0.3 V, when the waveform ends before the bench's cycles, and on a missing, short or garbled waveform file (``tests/test_ldo_post.py``).
 
 The transient's maximum step is a hundredth of the clock period (section 5.6), and the clock source's edges are breakpoints. The simulator options are KLU and trtol = 1 (section 5.5).
 
@@ -207,7 +207,7 @@ error_1v5 (s)          -40 to 40 mV       VIN 1.5 V               3.32          
 idle_error_tight (s)   -40 to 40 mV                      20.16    8.28     7.21     5.87     20.16 mV, tt         19.8 mV
 =====================  =================  =============  =======  =======  =======  =======  ===================  =========
 
-iq holds by 0.29 uA at ff_cold, where the low-res bleed draws about 48 uA of the 59.71 uA, and start-up with no load is at most 27 cycles against 64. The bleed of 4 um is what lets the regulator start with no load (section 4.3 and the power array sizing datasheet, section 12), and it also moves the error at 0.5 mA, which it loads with about 41 uA more.
+The iq figures in the table are those of cycles 64 to 96, which the bench printed at commit be0031e. Over whole periods of the limit cycle (section 4.1) the same design draws 50.03, 45.23, 43.92 and 58.73 uA at the four corners, and 60.30 uA at ff, 100 C and VIN 1.98 V with res and cap low, the point of the locked row iq_hot, so iq misses the row there by 0.30 uA (``ldo:spec:iq_hot``). The low-res bleed alone draws about 48 uA of it. These figures come from ``signoff sim signoff/ldo.toml idle`` at commit 38532fd in a copy of the tree whose deck ran to cycle 192, measured by this commit's ``post.py`` over the first 96 cycles. Start-up with no load is at most 27 cycles against 64. The bleed of 4 um is what lets the regulator start with no load (section 4.3 and the power array sizing datasheet, section 12), and it also moves the error at 0.5 mA, which it loads with about 41 uA more.
 
 (s) marks a stretch row. The error rows are in mV, iq in uA and startup in cycles. Each corner runs at its own VIN (tt 1.8 V, ss_hot and ss_cold 1.62 V, ff_cold 1.98 V) unless the point names another, and every row runs at VREF 1.2 V and 10 MHz unless it names another clock. The mismatch samples are signoff's fixed-seed samples 1 to 3 at tt.
 
@@ -256,7 +256,7 @@ At 0.5 mA the loop's mean sits 83 to 90 mV under VREF at the slower clocks, outs
 
 Every row holds at every crossing, and the run ends in SIGNOFF PASS. With no load VREG settles in 22 to 25 cycles. iq is highest at slow_passives (57.12 uA, ss at 1.62 V and 27 C with res and cap low), where the low-res bleed draws most, 2.9 uA inside the row. The idle error is largest at fast_passives (23.3 mV, ff at 1.98 V and 27 C with res and cap high), where a unit's step is large and the high-res bleed brings VREG down most slowly. The five runs took 47 minutes of wall time beside the sign-off run and other runs.
 
-The crossings pair each process with one resistor corner. ``idle`` was also run on the same extracted netlist at ss and at ff, each at 100 C and VIN 1.98 V with res and cap low, through a configuration that is not kept (``signoff sim`` with two such corners, at commit 1ceb209). It settled in 23 and 21 cycles with idle errors of 25.6 and 7.5 mV, and iq was 57.76 and 59.84 uA, the latter 0.16 uA inside the row: with res low the bleed alone draws about 48 uA, and the controller draws most at 100 C and 1.98 V. The sizing study's grid, whose misses are listed as ``miss:ldo_sizing_grid_bleed``, puts iq past the row at other points of this kind (power array sizing datasheet, section 12).
+The crossings pair each process with one resistor corner. ``idle`` was also run on the same extracted netlist at ss and at ff, each at 100 C and VIN 1.98 V with res and cap low, through a configuration that is not kept (``signoff sim`` with two such corners, at commit 1ceb209). It settled in 23 and 21 cycles with idle errors of 25.6 and 7.5 mV, and iq over cycles 64 to 96 was 57.76 and 59.84 uA. Over whole periods of the limit cycle the fast point draws 60.30 uA, so iq misses the row there (section 4.2): with res low the bleed alone draws about 48 uA, and the controller draws most at 100 C and 1.98 V. The sizing study's grid, whose misses are listed as ``miss:ldo_sizing_grid_bleed``, puts iq past the row at other points of this kind (power array sizing datasheet, section 12).
 
 4.6 Characterisation
 --------------------

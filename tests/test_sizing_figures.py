@@ -97,6 +97,94 @@ def test_current_over_the_window():
 
 
 # ------------------------------------------------------------------------------
+# Period of the limit cycle and its steady current
+# ------------------------------------------------------------------------------
+def sawtooth(length, cycles, start=0, pulse_ua=115.0, rest_ua=30.0, step=0.2):
+    """A no-load limit cycle by hand: a pulse cycle lifts VREG by step and it
+    falls back evenly over the period.  Start-up cycles hold 0.5 V and 80 uA."""
+    vreg, current = [], []
+    for cycle in range(cycles):
+        if cycle < start:
+            vreg.append(0.5)
+            current.append(80e-6)
+            continue
+        phase = (cycle - start) % length
+        vreg.append(1.2 + step * (1 - phase / length))
+        current.append((pulse_ua if phase == 0 else rest_ua) * 1e-6)
+    return np.array(vreg), np.array(current)
+
+
+def test_period_and_window_of_a_hand_made_cycle():
+    # start-up over 20 cycles, period 26: two whole periods fit after it (45 to
+    # 96); a third would begin at cycle 19
+    vreg, current = sawtooth(26, 96, start=20)
+    assert figures.limit_period(vreg, current, 20) == (26, 44)
+
+
+def test_steady_current_by_hand():
+    # one pulse of 115 uA and 25 cycles of 30 uA: (115 + 25 * 30) / 26 = 33.269 uA,
+    # where cycles 64 to 96 hold one pulse (cycle 73) in 32 cycles, 32.656 uA
+    vreg, current = sawtooth(26, 96, start=20)
+    time, drawn = steps(current)
+    time, level = steps(vreg)
+    value, length, first = figures.steady_current_ua(time, drawn, level, RELEASE, PERIOD, 96, 20)
+    assert (length, first) == (26, 44)
+    assert value == pytest.approx((115 + 25 * 30) / 26)
+    assert figures.current_ua(time, drawn, RELEASE, PERIOD) == pytest.approx((115 + 31 * 30) / 32)
+
+
+@pytest.mark.parametrize("length", [6, 12])
+def test_shortest_period_is_taken(length):
+    # a cycle of 12 whose halves differ, and one of 6 that also repeats every 12
+    vreg, current = sawtooth(length, 96)
+    if length == 12:
+        vreg[np.arange(96) % 12 == 6] += 0.01
+    assert figures.limit_period(vreg, current, 0)[0] == length
+
+
+def test_window_grows_back_over_whole_periods_only():
+    # periodic from cycle 27, seven periods before the end; the window ends at
+    # the last cycle, so it starts at cycle 37 once cycle 27 is start-up
+    vreg, current = sawtooth(10, 96, start=26)
+    assert figures.limit_period(vreg, current, 0) == (10, 26)
+    assert figures.limit_period(vreg, current, 27) == (10, 36)
+
+
+@pytest.mark.parametrize("length, found", [(38, True), (39, False)])
+def test_period_just_inside_and_just_past_the_record(length, found):
+    vreg, current = sawtooth(length, 96, start=20)
+    if found:
+        assert figures.limit_period(vreg, current, 20) == (38, 20)
+    else:
+        with pytest.raises(figures.FigureError, match="no period of at most 38 cycles"):
+            figures.limit_period(vreg, current, 20)
+
+
+@pytest.mark.parametrize("name, miss, repeats", [("vreg", 0.99e-3, True), ("vreg", 1.01e-3, False),
+                                                 ("current", 0.99e-6, True), ("current", 1.01e-6, False)])
+def test_repeat_tolerance_edges(name, miss, repeats):
+    # the last cycle of the record misses its match one period earlier
+    vreg, current = sawtooth(8, 96, start=20)
+    (vreg if name == "vreg" else current)[-1] += miss
+    if repeats:
+        assert figures.limit_period(vreg, current, 20)[0] == 8
+    else:
+        with pytest.raises(figures.FigureError, match="no period"):
+            figures.limit_period(vreg, current, 20)
+
+
+@pytest.mark.parametrize("vreg, current, start", [
+    (np.full(96, 1.2), np.full(95, 30e-6), 20),
+    (np.full(96, 1.2), np.full(96, 30e-6), 96),
+    (np.full(96, 1.2), np.full(96, 30e-6), -1),
+    (np.full(96, math.nan), np.full(96, 30e-6), 20),
+])
+def test_garbled_cycle_means_fail(vreg, current, start):
+    with pytest.raises(figures.FigureError):
+        figures.limit_period(vreg, current, start)
+
+
+# ------------------------------------------------------------------------------
 # Bad waveforms
 # ------------------------------------------------------------------------------
 def test_floor_just_past_and_just_inside():

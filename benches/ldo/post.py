@@ -4,7 +4,9 @@
 """Read the waveform that a regulator bench writes (ldo.dat in the run folder)
 and print its figures as 'name = value'. Cycles are counted from the release
 of RST_N, and the figures are those of the sizing study's loop model
-(tahlib/sizing/figures.py), so that both are measured alike."""
+(tahlib/sizing/figures.py), so that both are measured alike.  iq is the
+exception: the bench takes it over the whole periods of the no-load limit
+cycle after start-up, and the model over cycles 64 to 96."""
 import argparse
 import math
 import os
@@ -82,8 +84,13 @@ def bench_figures(bench, columns, period):
         if bench == "reg":
             found["ripple_mv"] = figures.ripple_mv(time, vreg, start, period)
         if bench == "idle":
+            if settled is None:
+                raise PostError("VREG never settles, so the limit cycle after start-up cannot be found")
             drawn = [-current for current in columns["i(vin)"]]
-            found["iq_ua"] = figures.current_ua(time, drawn, start, period)
+            iq, length, first = figures.steady_current_ua(time, drawn, vreg, start, period, cycles, settled)
+            found["iq_ua"] = iq
+            found["iq_period_cycles"] = length
+            found["iq_window_cycles"] = cycles - first
         if bench == "load":
             found["droop_1ma_mv"] = figures.droop_mv(time, vreg, start, period, vref)
             found["undershoot_mv"] = figures.undershoot_mv(time, vreg, start, period, vref)

@@ -11,6 +11,8 @@ import numpy as np
 BAND = 0.040            # running mean within 40 mV of VREF
 RUNNING = 8             # cycles in the running mean
 FLOOR = -0.3            # VREG below this is no real state (compliant load)
+REPEAT_V = 1e-3         # cycle means of VREG alike within a period
+REPEAT_A = 1e-6         # and of the supply current
 
 
 class FigureError(ValueError):
@@ -127,6 +129,58 @@ def undershoot_mv(time, value, release, period, vref, first=88, last=104):
 
 def current_ua(time, current, release, period, first=64, last=96):
     return 1e6 * mean(time, current, release + first * period, release + last * period)
+
+
+# ------------------------------------------------------------------------------
+# Steady current of a limit cycle
+# ------------------------------------------------------------------------------
+# A no-load limit cycle need not repeat exactly: at ss_cold the extracted
+# regulator comes back within 0.44 mV every 24 cycles and never exactly.  The
+# VREG tolerance of 1 mV is charge that moves the mean current over two such
+# periods by about 0.02 uA on 100 pF.
+def _repeats(means, tolerance, first, length):
+    """Cycles first to first + length repeat the next length cycles."""
+    return bool(np.all(np.abs(means[first:first + length] - means[first + length:first + 2 * length]) <= tolerance))
+
+
+def limit_period(vreg_means, current_means, start, vreg_tolerance=REPEAT_V, current_tolerance=REPEAT_A):
+    """Shortest period, in cycles, with which the cycle means after cycle start
+    repeat to the last cycle, and the count of cycles before its first whole
+    period.
+
+    The last period must repeat the one before it.  The periods before them
+    are taken back to start for as long as each repeats the next."""
+    vreg_means = np.asarray(vreg_means, dtype=float)
+    current_means = np.asarray(current_means, dtype=float)
+    count = vreg_means.size
+    if current_means.size != count:
+        raise FigureError(f"cycle means of VREG for {count} cycles and of the current for {current_means.size}")
+    if not 0 <= start < count:
+        raise FigureError(f"no cycle of the {count} follows start-up after cycle {start}")
+
+    def repeats(first, length):
+        return (_repeats(vreg_means, vreg_tolerance, first, length)
+                and _repeats(current_means, current_tolerance, first, length))
+
+    for length in range(1, (count - start) // 2 + 1):
+        first = count - 2 * length
+        if not repeats(first, length):
+            continue
+        while first - length >= start and repeats(first - length, length):
+            first -= length
+        return length, first
+    raise FigureError(f"the cycle means after cycle {start} repeat with no period of at most "
+                      f"{(count - start) // 2} cycles")
+
+
+def steady_current_ua(time, current, vreg, release, period, cycles, start):
+    """Mean current over the whole periods of the limit cycle that follow
+    start-up (cycle start), the period and the count of cycles before them."""
+    vreg_means = cycle_means(time, vreg, release, period, cycles)
+    current_means = cycle_means(time, current, release, period, cycles)
+    length, first = limit_period(vreg_means, current_means, start)
+    value = 1e6 * mean(time, current, release + first * period, release + cycles * period)
+    return value, length, first
 
 
 # ------------------------------------------------------------------------------
