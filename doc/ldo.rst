@@ -173,10 +173,10 @@ Bench    Schedule after the release (cycles)             Prints
 =======  ==============================================  ===========================================================
 reg      0.5 mA to 96                                    ``settle_cycles``; ``error_mv`` and ``ripple_mv`` over 64 to 96
 load     1 mA to 64, 0.1 mA to 88, 1 mA to 104           ``droop_1ma_mv`` over 48 to 64; ``undershoot_mv`` over 88 to 104
-idle     no load to 96                                   ``settle_cycles``; ``error_mv`` over 64 to 96; ``iq_ua`` over whole periods
+idle     no load to 192                                  ``settle_cycles``; ``error_mv`` over 64 to 96; ``iq_ua`` over whole periods
 =======  ==============================================  ===========================================================
 
-Each deck writes VREG, VREF, the VIN current and RST_N, and ``benches/ldo/post.py`` prints the figures with the functions of the sizing study's loop model (``tahlib/sizing/figures.py``), so that both are measured alike, except iq, which the model takes over cycles 64 to 96. Cycles are counted from RST_N's crossing of half its level. A cycle's mean is taken over one whole period, and ``settle_cycles`` is the first cycle after which the 8-cycle running mean stays within 40 mV of VREF to the end; a run that never settles prints one more than its cycles. ``iq_ua`` is the mean VIN current over the whole periods of the no-load limit cycle that follow start-up and end at cycle 96, because a pulse cycle draws about four times the current of the cycles between pulses, and a window that cuts a period reads up to about 3 uA off. The period is the shortest with which the cycle means of VREG and of the VIN current repeat within 1 mV and 1 uA, and ``iq_period_cycles`` and ``iq_window_cycles`` give it and the cycles averaged. The script fails the run where VREG never settles with no load or no period repeats twice after start-up, when VREG falls below -0.3 V, when the waveform ends before the bench's cycles, and on a missing, short or garbled waveform file (``tests/test_ldo_post.py``).
+Each deck writes VREG, VREF, the VIN current and RST_N, and ``benches/ldo/post.py`` prints the figures with the functions of the sizing study's loop model (``tahlib/sizing/figures.py``), so that both are measured alike, except iq, which the model takes over cycles 64 to 96. Cycles are counted from RST_N's crossing of half its level. A cycle's mean is taken over one whole period, and ``settle_cycles`` is the first cycle after which the 8-cycle running mean stays within 40 mV of VREF to the end; a run that never settles prints one more than its cycles. ``iq_ua`` is the mean VIN current over the whole periods of the no-load limit cycle that follow start-up and end at cycle 192, because a pulse cycle draws about four times the current of the cycles between pulses, and a window that cuts a period reads up to about 3 uA off. The period is the shortest with which the cycle means of VREG and of the VIN current repeat within 1 mV and 1 uA. It reaches about 40 cycles at some crossings, so ``idle`` runs 192 cycles to hold two periods after start-up, and ``iq_period_cycles`` and ``iq_window_cycles`` give it and the cycles averaged. The script fails the run where VREG never settles with no load or no period repeats twice after start-up, when VREG falls below -0.3 V, when the waveform ends before the bench's cycles, and on a missing, short or garbled waveform file (``tests/test_ldo_post.py``).
 
 The transient's maximum step is a hundredth of the clock period (section 5.6), and the clock source's edges are breakpoints. The simulator options are KLU and trtol = 1 (section 5.5).
 

@@ -1,7 +1,6 @@
 # ==============================================================================
 # test_ldo_post.py : regulator figures from bench waveforms
 # ==============================================================================
-import math
 import pathlib
 import shutil
 import sys
@@ -26,28 +25,25 @@ def waveform(level, cycles, points=10, current=-20e-6):
     VREF before it, with a step at each cycle's end.  The VIN current is a
     constant or current(cycle)."""
     columns = {name: [] for name in post.COLUMNS}
+    drawn = current if callable(current) else (lambda cycle: current)
 
-    def add(time, vreg):
+    def add(time, vreg, cycle):
         columns["time"].append(time)
         columns["v(vreg)"].append(vreg)
         columns["v(rst_n)"].append(min(VDD, max(0.0, (time - RELEASE) / EDGE * VDD)))
+        columns["i(vin)"].append(drawn(cycle))
 
-    add(0.0, VREF)
-    add(RELEASE, VREF)
+    add(0.0, VREF, 1)
+    add(RELEASE, VREF, 1)
     start = RELEASE + EDGE / 2
     shares = [index / points for index in range(points)] + [1 - 1e-6]
     for cycle in range(1, cycles + 1):
         for share in shares:
             time = start + (cycle - 1 + share) * PERIOD
             if time > columns["time"][-1]:
-                add(time, level(cycle, share))
-    add(start + (cycles + 0.05) * PERIOD, level(cycles, 1.0))
-    count = len(columns["time"])
-    columns["v(vref)"] = [VREF] * count
-    if callable(current):
-        columns["i(vin)"] = [current(max(1, math.ceil((time - start) / PERIOD))) for time in columns["time"]]
-    else:
-        columns["i(vin)"] = [current] * count
+                add(time, level(cycle, share), cycle)
+    add(start + (cycles + 0.05) * PERIOD, level(cycles, 1.0), cycles)
+    columns["v(vref)"] = [VREF] * len(columns["time"])
     return columns
 
 
@@ -141,7 +137,7 @@ def test_undershoot_before_the_step_is_not_counted():
 
 
 def test_iq_is_the_supply_current_drawn():
-    found = post.bench_figures("idle", waveform(steady(0.03), 96, current=-25e-6), PERIOD)
+    found = post.bench_figures("idle", waveform(steady(0.03), 192, current=-25e-6), PERIOD)
     assert found["iq_ua"] == pytest.approx(25.0)
     assert found["error_mv"] == pytest.approx(30.0)
 
@@ -151,38 +147,39 @@ def test_idle_settles_after_a_start_up_overshoot():
     # ends at cycle 45 holds three high cycles (37.5 mV) and the one before it
     # four (50 mV).
     level = lambda cycle, share: VREF + (0.1 if cycle <= 40 else 0.0)  # noqa: E731
-    found = post.bench_figures("idle", waveform(level, 96), PERIOD)
+    found = post.bench_figures("idle", waveform(level, 192), PERIOD)
     assert found["settle_cycles"] == 45
-    assert (found["iq_ua"], found["iq_period_cycles"], found["iq_window_cycles"]) == (pytest.approx(20.0), 1, 51)
+    assert (found["iq_ua"], found["iq_period_cycles"], found["iq_window_cycles"]) == (pytest.approx(20.0), 1, 147)
 
 
-@pytest.mark.parametrize("drop_cycle, message", [(91, "after cycle 96"), (92, "never settles")])
+@pytest.mark.parametrize("drop_cycle, message", [(187, "after cycle 192"), (188, "never settles")])
 def test_idle_without_cycles_after_start_up_fails(drop_cycle, message):
-    # settled at cycle 96 leaves no cycle to measure iq over, and past it never
+    # settled at cycle 192 leaves no cycle to measure iq over, and past it never
     level = lambda cycle, share: VREF + (0.1 if cycle <= drop_cycle else 0.0)  # noqa: E731
     with pytest.raises(post.PostError, match=message):
-        post.bench_figures("idle", waveform(level, 96), PERIOD)
+        post.bench_figures("idle", waveform(level, 192), PERIOD)
 
 
 def test_iq_over_whole_periods_of_the_limit_cycle():
     # from cycle 21 a pulse of 115 uA every 26 cycles and 30 uA between, VREG
-    # 60 mV up on the pulse and falling back over the period.  Whole periods
-    # run from cycle 45 to 96: (115 + 25 * 30) / 26 = 33.269 uA, where cycles
-    # 64 to 96 hold one pulse in 32 cycles (32.656 uA).
+    # 60 mV up on the pulse and falling back over the period, settled at cycle
+    # 28.  Six whole periods run from cycle 37 to 192: (115 + 25 * 30) / 26 =
+    # 33.269 uA, where cycles 64 to 96 hold one pulse in 32 cycles (32.656 uA).
     def level(cycle, share):
         return VREF + (0.06 * (1 - ((cycle - 21) % 26) / 26) - 0.03 if cycle > 20 else -0.5)
 
     def drawn(cycle):
         return -(115e-6 if cycle > 20 and (cycle - 21) % 26 == 0 else 30e-6)
-    found = post.bench_figures("idle", waveform(level, 96, current=drawn), PERIOD)
-    assert found["iq_period_cycles"] == 26 and found["iq_window_cycles"] == 52
+    found = post.bench_figures("idle", waveform(level, 192, current=drawn), PERIOD)
+    assert found["settle_cycles"] == 28
+    assert found["iq_period_cycles"] == 26 and found["iq_window_cycles"] == 156
     assert found["iq_ua"] == pytest.approx((115 + 25 * 30) / 26, rel=1e-3)
 
 
 def test_idle_settle_band_edges():
-    assert post.bench_figures("idle", waveform(steady(0.0399), 96), PERIOD)["settle_cycles"] == 8
+    assert post.bench_figures("idle", waveform(steady(0.0399), 192), PERIOD)["settle_cycles"] == 8
     with pytest.raises(post.PostError, match="never settles"):
-        post.bench_figures("idle", waveform(steady(0.0401), 96), PERIOD)
+        post.bench_figures("idle", waveform(steady(0.0401), 192), PERIOD)
 
 
 @pytest.mark.parametrize("least, fails", [(-0.301, True), (-0.299, False)])

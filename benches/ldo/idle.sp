@@ -29,7 +29,7 @@ VRST RST_N 0 pwl(0 0 {release} 0 {release + edge} {vdd})
 .csparam divisions = {divisions}
 
 .control
-let cycles = 96
+let cycles = 192
 let stop   = release + (cycles + 0.05) * period
 let step   = period / divisions
 save VREG VREF RST_N vin#branch

@@ -21,7 +21,7 @@ WAVEFORM = "ldo.dat"
 COLUMNS = ("time", "v(vreg)", "v(vref)", "i(vin)", "v(rst_n)")
 
 # cycles after the release that each bench runs
-CYCLES = {"reg": 96, "load": 104, "idle": 96}
+CYCLES = {"reg": 96, "load": 104, "idle": 192}
 
 
 class PostError(ValueError):
