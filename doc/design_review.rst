@@ -185,7 +185,7 @@ A review of the landed regulator at commit 416cc9b gave R32 to R35, from a clean
 5 Findings after sign-off
 =========================
 
-The start-up row with no load, run on the signed-off regulator, gave the finding below.
+Rows run on the signed-off regulator gave the findings below.
 
 .. list-table::
    :header-rows: 1
@@ -199,4 +199,7 @@ The start-up row with no load, run on the signed-off regulator, gave the finding
      - serious
      - With no load only a 6.5 uA bleed pulled VREG down, so start-up missed 64 cycles. The bleed is now 4 um (41 uA at tt).
      - ldo ``spec:startup_no_load``: 20 to 27 cycles at commit be0031e.
-
+   * - S2
+     - minor
+     - iq over cycles 64 to 96 read up to 3 uA off. It is now averaged over whole periods of the no-load limit cycle, and the row iq_hot runs ff at 100 C.
+     - ldo ``spec:iq_hot``: 60.30 uA, listed as unmet.

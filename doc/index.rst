@@ -40,7 +40,7 @@ decap_tile          6 x 6 MiM units of 20 x 20 um over 48     16370.12     TOP B
                     moscap fingers of 24/8 um
 ==================  ========================================  ===========  ==============================  =================  =======
 
-The regulator is laid out whole from these cells, the comparator and the routed controller, and signed off in ``signoff/ldo.toml`` for DRC, LVS, extraction, area and the rows of its three benches, which run the extracted block from reset at four corners. Its area and verdict are those of ``signoff run signoff/ldo.toml`` at commit be0031e: every binding row is met at every corner, start-up with no load among them, every layer's density is under the kit's bound, and the verdict is SIGNOFF PASS (regulator datasheet, section 3). iq misses its 60 uA row at ff, 100 C and VIN 1.98 V with res and cap low, where it is 60.30 uA over whole periods of the no-load limit cycle (``ldo:spec:iq_hot`` in ``signoff/pending``). The block is handed over with its LEF abstract ``views/ldo.lef`` and its behavioural model ``views/ldo.v``.
+The regulator is laid out whole from these cells, the comparator and the routed controller, and signed off in ``signoff/ldo.toml`` for DRC, LVS, extraction, area and the rows of its three benches, which run the extracted block from reset at four corners. At commit be0031e ``signoff run signoff/ldo.toml`` met every binding row at every corner, start-up with no load among them, with every layer's density under the kit's bound, and ended in SIGNOFF PASS (regulator datasheet, section 3). The specification's row iq_hot, added since, holds iq at ff, 100 C and VIN 1.98 V with res and cap low, where the regulator draws 60.30 uA over whole periods of the no-load limit cycle, so the run now ends in SIGNOFF OPEN with ``ldo:spec:iq_hot`` listed in ``signoff/pending`` (regulator datasheet, section 4.7). The block is handed over with its LEF abstract ``views/ldo.lef`` and its behavioural model ``views/ldo.v``.
 
 ==================  ========================================  ===========  ==============================  =================  =======
 Cell                Size                                      Area (um2)   Pins                            Configuration      Verdict
@@ -79,18 +79,18 @@ miss:magic_met4_over_capm              the kit's Magic extraction counts met4 ov
 4 Open rows of release 2
 ========================
 
-The pending list holds the open items below for the regulator, each with its figure, after ``signoff run signoff/ldo.toml`` at commit be0031e, which ends in SIGNOFF PASS.
+The pending list holds the open items below for the regulator, each with its figure. ``signoff run signoff/ldo.toml`` ended in SIGNOFF PASS at commit be0031e, and at commit 8722979, where the row iq_hot is listed, it ends in SIGNOFF OPEN.
 
 =====================================  ==================================================================
 Row                                    Reason
 =====================================  ==================================================================
+ldo:spec:iq_hot                        binding row: 60.30 uA at ff, 100 C and VIN 1.98 V against 60 uA
 miss:ldo_ripple                        stretch row: 117.5 mV at ff_cold against 60 mV
 miss:ldo_ripple_slow_clock             stretch row: 183.1 mV at 100 kHz against 60 mV
 miss:ldo_undershoot                    stretch row: 1091 mV at ff_cold against 300 mV
 miss:ldo_cycle_cost                    one extracted cycle costs 7.6 s alone against the 3.5 s budget
 miss:ldo_sizing_grid_bleed             the sizing grid with the 4 um bleed misses three of its own limits
-miss:ci_eight_cores                    CI took 4368 s on 8 cores against 60 minutes, beside other runs
-miss:ci_fault_eight_cores              CI with the fault took 3034 s on 8 cores against 45 minutes
+miss:ci_fault_eight_cores              CI with the fault took 3323 s on 8 cores against 45 minutes
 miss:ci_two_cores                      CI took 8050 s on two cores against 60 minutes
 miss:ldo_load_step_sensitivity         load at ff_cold moves 2.6 mV when the step is halved
 miss:vlnggen_wide_ports                ngspice's d_cosim shim misreads output bits from 32 up

@@ -103,7 +103,7 @@ Every one of the 96 decisions matches, and a test requires that. The other test 
 3.1 Results
 -----------
 
-The results of ``signoff run signoff/ldo.toml`` at commit be0031e on this machine are listed below.
+The results of ``signoff run signoff/ldo.toml`` in the run of ``.ci/run`` on a clean clone of commit 8722979 on this machine are listed below.
 
 =========  =========  ==============================================================================
 Check      Result     Figures
@@ -113,12 +113,12 @@ lvs        pass       1589 devices and 6 ports match
 pex        pass       4616 fF of wiring capacitance
 lef        pass       6 pins, every piece of metal under a pin or an obstruction, 127.28 by 217.56 um (section 2.1)
 rebuilt    pass       ``views/ldo.lef`` equals the abstract that the build wrote
-spec       pass       every binding row at every corner (section 4); three stretch rows missed and two met
+spec       open       every binding row at every corner but iq_hot, 60.30 uA at ff and 100 C (sections 4.2 and 4.7); three stretch rows missed and two met
 faults     pass       5 of 5 caught (section 3.3)
 lock       pass
 =========  =========  ==============================================================================
 
-The verdict is SIGNOFF PASS. ``make check-rings`` at commit 1ceb209 found 198 NMOS and 84 PMOS drawn by tahlib inside closed rings and the 36 MiM units over a closed shield of met1 and met2. The met3 bar that joins the tile's bottom plate to VREG leaves the plate and runs to the array without a shield under it, which the check allows because it takes the plate from the capm (R22).
+The verdict is SIGNOFF OPEN, with ``ldo:spec:iq_hot`` listed in ``signoff/pending``. The run at commit be0031e, before the row iq_hot, ended in SIGNOFF PASS with the same layout. ``make check-rings`` at commit 1ceb209 found 198 NMOS and 84 PMOS drawn by tahlib inside closed rings and the 36 MiM units over a closed shield of met1 and met2. The met3 bar that joins the tile's bottom plate to VREG leaves the plate and runs to the array without a shield under it, which the check allows because it takes the plate from the capm (R22).
 
 3.2 Density
 -----------
@@ -183,7 +183,7 @@ The transient's maximum step is a hundredth of the clock period (section 5.6), a
 4.2 Figures
 -----------
 
-The figures of ``signoff run signoff/ldo.toml`` at commit be0031e are listed below with each row's worst value and its margin. Every binding row is met at every corner.
+The figures of ``signoff run signoff/ldo.toml`` at commit be0031e are listed below with each row's worst value and its margin. The rows of ``idle`` (iq, iq_hot, startup_no_load and the idle errors) are those of the sign-off run that ``.ci/run`` made on a clean clone of commit 8722979, where the bench runs 192 cycles and takes iq over whole periods. Every binding row but iq_hot is met at every corner.
 
 =====================  =================  =============  =======  =======  =======  =======  ===================  =========
 Row                    Limit              Point          tt       ss_hot   ss_cold  ff_cold  Worst                Margin
@@ -194,7 +194,8 @@ error_tt               -40 to 40 mV                      -9.61                  
 error_mismatch         -40 to 40 mV       VIN 1.62 V     2.46                                4.66 mV, sample 3    35.3 mV
                                           sample 1 to 3  -1.80
                                                          4.66
-iq                     at most 60 uA                     53.03    45.20    43.16    59.71    59.71 uA, ff_cold    0.29 uA
+iq                     at most 60 uA                     50.02    45.20    43.92    58.73    58.73 uA, ff_cold    1.27 uA
+iq_hot                 at most 60 uA      ff, 100 C                                 60.30    60.30 uA             missed
 startup                at most 64 cycles                 22       29       33       22       33, ss_cold          31 cycles
 startup_no_load        at most 64 cycles  no load        25       27       27       20       27, ss_hot           37 cycles
 idle_error             -40 to 150 mV                     20.16    8.28     7.21     5.87     5.87 mV, ff_cold     45.9 mV
@@ -207,11 +208,11 @@ error_1v5 (s)          -40 to 40 mV       VIN 1.5 V               3.32          
 idle_error_tight (s)   -40 to 40 mV                      20.16    8.28     7.21     5.87     20.16 mV, tt         19.8 mV
 =====================  =================  =============  =======  =======  =======  =======  ===================  =========
 
-The iq figures in the table are those of cycles 64 to 96, which the bench printed at commit be0031e. Over whole periods of the limit cycle (section 4.1) the same design draws 50.03, 45.23, 43.92 and 58.73 uA at the four corners, and 60.30 uA at ff, 100 C and VIN 1.98 V with res and cap low, the point of the locked row iq_hot, so iq misses the row there by 0.30 uA (``ldo:spec:iq_hot``). The low-res bleed alone draws about 48 uA of it. These figures come from ``signoff sim signoff/ldo.toml idle`` at commit 38532fd in a copy of the tree whose deck ran to cycle 192, measured by this commit's ``post.py`` over the first 96 cycles. Start-up with no load is at most 27 cycles against 64. The bleed of 4 um is what lets the regulator start with no load (section 4.3 and the power array sizing datasheet, section 12), and it also moves the error at 0.5 mA, which it loads with about 41 uA more.
+iq misses the row iq_hot at ff, 100 C and VIN 1.98 V with res and cap low by 0.30 uA, where the low-res bleed alone draws about 48 uA of the 60.30 uA. The row is listed as ``ldo:spec:iq_hot``, and section 4.7 gives the attempts to meet it. Start-up with no load is at most 27 cycles against 64. The bleed of 4 um is what lets the regulator start with no load (section 4.3 and the power array sizing datasheet, section 12), and it also moves the error at 0.5 mA, which it loads with about 41 uA more.
 
 (s) marks a stretch row. The error rows are in mV, iq in uA and startup in cycles. Each corner runs at its own VIN (tt 1.8 V, ss_hot and ss_cold 1.62 V, ff_cold 1.98 V) unless the point names another, and every row runs at VREF 1.2 V and 10 MHz unless it names another clock. The mismatch samples are signoff's fixed-seed samples 1 to 3 at tt.
 
-The table that ``make tables`` writes from the same run gives every value with the point it was run at. It names commit 1ceb209, where it was written, and no design file changed between be0031e and 1ceb209.
+The table that ``make tables`` writes from the CI run at commit 8722979 gives every value with the point it was run at. Every figure in it but those of ``idle`` equals that of the run at commit be0031e, whose design files are the same.
 
 .. include:: tables/ldo_figures.rst
 
@@ -222,7 +223,7 @@ In the ``load`` bench at ss_cold and VIN 1.62 V, where the array carries least, 
 
 Three stretch rows miss, each listed in ``signoff/pending`` with its figure.
 
-- ripple (``miss:ldo_ripple``): at VIN 1.62 V the limit cycle at 0.5 mA moves VREG by 12.7 mV at ss_hot and 27.4 mV at ss_cold, and at tt, at VIN 1.8 V, by 58.8 mV, inside the row. At ff_cold, at VIN 1.98 V, a unit carries most and the limit cycle spans several units and cycles, and VREG swings 117.5 mV peak to peak. Smaller units with a larger N, a larger C or a faster clock would each lower a unit's step a cycle.
+- ripple (``miss:ldo_ripple``): at VIN 1.62 V the limit cycle at 0.5 mA moves VREG by 12.7 mV at ss_hot and 27.4 mV at ss_cold, and at tt, at VIN 1.8 V, by 58.8 mV, inside the row. At ff_cold, at VIN 1.98 V, a unit carries most and the limit cycle spans several units and cycles, and VREG swings 117.5 mV peak to peak. The limit cycle there has two modes. The 4 um bleed lands in this one, with half the maximum step as well, and every other bleed tried lands in one of 194 to 199 mV (section 4.7). Smaller units with a larger N, a larger C or a faster clock would each lower a unit's step a cycle.
 - ripple_slow_clock (``miss:ldo_ripple_slow_clock``): at 1 MHz and 100 kHz a unit or the direct switch acts for a whole cycle of 1 or 10 us against the same 100 pF, so VREG moves by 161.9 and 183.1 mV a cycle at tt. Regulation is specified at 10 MHz, and these figures are characterisation.
 - undershoot (``miss:ldo_undershoot``): after 24 cycles at 0.1 mA the count has fallen by 24 units, and the step back to 1 mA finds too few units on. The block's own capacitance of about 100 pF loses 0.9 mA for 100 ns, about 0.9 V, in the first cycle, and the controller adds one unit a cycle, so VREG falls to 0.11 to 0.21 V, near the compliant load's knee, before the array catches up. Finding R11 of the design review table expects the row to stay unmet at about 100 pF. A larger step on a large error, such as a coarse and a fine array, would be the lever, and it changes the topology.
 
@@ -254,7 +255,7 @@ At 0.5 mA the loop's mean sits 83 to 90 mV under VREF at the slower clocks, outs
 
 .. include:: tables/ldo_crossings_figures.rst
 
-Every row holds at every crossing, and the run ends in SIGNOFF PASS. With no load VREG settles in 22 to 25 cycles. iq is highest at slow_passives (57.12 uA, ss at 1.62 V and 27 C with res and cap low), where the low-res bleed draws most, 2.9 uA inside the row. The idle error is largest at fast_passives (23.3 mV, ff at 1.98 V and 27 C with res and cap high), where a unit's step is large and the high-res bleed brings VREG down most slowly. The five runs took 47 minutes of wall time beside the sign-off run and other runs.
+Every row holds at every crossing, and the run ends in SIGNOFF PASS. With no load VREG settles in 22 to 25 cycles. That run's ``idle`` ran 96 cycles and took iq over cycles 64 to 96, and the crossings have not been run again with the bench of 192 cycles. iq was highest at slow_passives (57.12 uA, ss at 1.62 V and 27 C with res and cap low), where the low-res bleed draws most. The idle error is largest at fast_passives (23.3 mV, ff at 1.98 V and 27 C with res and cap high), where a unit's step is large and the high-res bleed brings VREG down most slowly. The five runs took 47 minutes of wall time beside the sign-off run and other runs.
 
 The crossings pair each process with one resistor corner. ``idle`` was also run on the same extracted netlist at ss and at ff, each at 100 C and VIN 1.98 V with res and cap low, through a configuration that is not kept (``signoff sim`` with two such corners, at commit 1ceb209). It settled in 23 and 21 cycles with idle errors of 25.6 and 7.5 mV, and iq over cycles 64 to 96 was 57.76 and 59.84 uA. Over whole periods of the limit cycle the fast point draws 60.30 uA, so iq misses the row there (section 4.2): with res low the bleed alone draws about 48 uA, and the controller draws most at 100 C and 1.98 V. The sizing study's grid, whose misses are listed as ``miss:ldo_sizing_grid_bleed``, puts iq past the row at other points of this kind (power array sizing datasheet, section 12).
 
@@ -275,7 +276,7 @@ The figures of ``idle`` at 10 MHz are listed below.
 
 .. include:: tables/ldo_characterise_idle_10mhz.rst
 
-Every binding row's limit holds at both VIN ends. With no load VREG settles in 20 to 27 cycles at every corner and VIN end, with idle errors of -2.2 to 8.3 mV, and iq is 43.2 to 59.7 uA, the most at ff_cold and 1.98 V, where the low-res bleed draws most. At VIN 1.98 V each unit carries more current, so the ripple at 0.5 mA rises to 69 to 142 mV, the error at 0.5 mA reaches 18.56 mV (tt) and the droop at 1 mA 13.10 mV (ff_cold).
+Every binding row's limit holds at both VIN ends. With no load VREG settles in 20 to 27 cycles at every corner and VIN end, with idle errors of -2.2 to 8.3 mV, and iq over cycles 64 to 96, as the bench then took it, is 43.2 to 59.7 uA, the most at ff_cold and 1.98 V, where the low-res bleed draws most. At VIN 1.98 V each unit carries more current, so the ripple at 0.5 mA rises to 69 to 142 mV, the error at 0.5 mA reaches 18.56 mV (tt) and the droop at 1 mA 13.10 mV (ff_cold).
 
 The 24 runs at 1 MHz were made on the regulator with its earlier bleed of 25 um and have not been run again with the 4 um bleed. They took 59 minutes on six cores, started at commit cd62dc2 with this datasheet's edits uncommitted, and their tables were written at commit 1ab4ffe, which changed no design file. Regulation is specified at 10 MHz, and ``signoff sim`` exits 1 at 1 MHz because figures there pass the 10 MHz rows' limits. The figures of ``reg`` at 1 MHz are listed below.
 
@@ -290,6 +291,26 @@ The figures of ``idle`` at 1 MHz are listed below.
 .. include:: tables/ldo_characterise_idle_1mhz.rst
 
 At 1 MHz a unit or the direct switch acts for a whole microsecond, and at VIN 1.98 V each unit carries more, so ``reg`` never settles at tt, ss_cold and ff_cold at 1.98 V, with errors of -55 to -155 mV and ripples of 250 to 390 mV, while at 1.62 V it settles in 23 to 29 cycles. The idle error is 80 to 290 mV and the droop at 1 mA 4.7 to 66 mV. The 100 kHz part and the 40-sample Monte Carlo have not been run, and ``run:ldo_monte_carlo`` stays in ``signoff/pending``.
+
+4.7 Quiescent current at 100 C
+------------------------------
+
+With no load nothing but the bleed discharges VREG, so on average the array supplies the bleed's current, and iq is the bleed at the limit cycle's mean VREG plus the controller, the comparator, the switches' gate charge and their leakage. At ff, 100 C and VIN 1.98 V with res and cap low, the point of the row iq_hot, the 4 um bar draws about 48.6 uA at the mean VREG of 1.2075 V and the rest about 11.7 uA (8.3 uA of it the controller and 2.7 uA the comparator, from ``tahlib/sizing/supply.json``), so iq is 60.30 uA. The bleed is the lever, through its length and its resistor type. The controller and the comparator draw what the structure that the specification names needs, and a bleed switched by the comparator would, in the no-load limit cycle, draw the same mean current as a fixed bleed of its strength. A change that worsens a listed miss by more than a tenth is left out, which holds the ripple at ff_cold to 129.2 mV.
+
+Each attempt changed the bleed alone in a copy of the tree at commit a9ee23e or 8722979, with the drawing of a res_high_po bar added where an attempt needs it, and ``signoff sim signoff/ldo.toml`` ran the extracted regulator: ``reg`` at ff_cold in every attempt, at tt in attempt 2 and at 4.1 to 4.2 um, and ``idle`` at the point of iq_hot in attempts 1 and 2. The attempts are listed below.
+
+=======  =================================================  ============  ====================  ===========
+Attempt  Bleed                                              iq_hot (uA)   ff_cold ripple (mV)   Result
+=======  =================================================  ============  ====================  ===========
+1        res_xhigh_po_0p35, L 4.3 um                        57.53         196.40                left out
+2        res_high_po_0p35, L 29.15 um                       55.73         197.17                left out
+3        res_xhigh_po_0p35, L 4.05, 4.1, 4.15, 4.2, 4.25,   not run       194.27 to 199.38      left out
+         4.5 um; res_high_po_0p35, L 29.4 um
+=======  =================================================  ============  ====================  ===========
+
+Attempt 1 was run while ``idle`` ran 96 cycles. It also ran ``reg`` and ``idle`` at every corner and both VIN ends, where start-up with and without load (21 to 33 and 21 to 28 cycles), the error at 0.5 mA, iq and the idle error held; ``load`` was not run. The res_high_po bar of attempt 2 draws 48.30 uA at -40 C with res low, where the 4 um bar draws 48.28 uA, and 45.27 uA at 100 C against 48.31 uA, because its resistance rises with temperature, and its layout passed DRC and LVS. At tt and VIN 1.8 V the ripple was 58.5 to 58.7 mV wherever it was run.
+
+The ripple at ff_cold has two modes. The 4 um bar lands in one of 117.47 mV, which a run with half the maximum step (``divisions = 200`` in a copy of the deck) repeats within 0.001 mV, and every other bleed tried lands in one of 194 to 199 mV, the res_high_po bar that draws the same current at -40 C among them. No attempt therefore met the row without worsening that miss, the 4 um bleed is kept, and iq_hot stays listed with its figure of 60.30 uA.
 
 5 Comparisons
 =============
@@ -512,10 +533,13 @@ Run                             Commit           CI wall time  Regulator sign-of
 two cores (taskset -c 0,1)      416cc9b          6905 s                            6720 s       release only
 two cores, with the fault       f50ed1b          8050 s        7315 s              6482 s       832 s
 8 cores, with the fault         8f108e8          4368 s        4188 s              3298 s       890 s
+8 cores, with the fault         8722979          3323 s        3217 s              2476 s       741 s
 ==============================  ===============  ============  ==================  ===========  =========
 
 On 8 cores CI took 3034 s at commit 1ab4ffe, within its limit of 60 minutes and past the 45 minutes set for CI with the fault. Every configuration but the primitives' passed, and CI printed what caught each planted fault, ``spec:error_tt: 81.0099 mV`` for the half-width input among them. The regulator's 18 bench runs went in three waves of 8, 8 and 2 and took 2211 s, with the tests (583 s, 1011 passed and one expected failure) and the other configurations beside the first wave, and its drc took 902 s beside them. signoff then ran the fault's ``reg`` run at tt alone, 713 s with its build and extraction, while seven cores stood idle. The critical path is the benches' 13912 s of transient time spread over 8 cores (29 minutes packed perfectly), the fault's single run of about 12 minutes after them and the build, so CI with the fault cannot end within 45 minutes on 8 cores at the present cost a cycle however the runs are arranged. A ninth worker (``-j 9``) would put the 18 runs in two waves in place of three, which was not measured. ``miss:ci_fault_eight_cores`` holds the figure, and ``ldo_ref`` is not filed, because the measured CI with the fault already passes the 50 minutes that it would need before its own runs.
 
 At commit 8f108e8, with the 4 um bleed, CI took 4368 s on 8 cores, past its limit of 60 minutes, and passed: SIGNOFF PASS for the regulator, the comparator and the controller, SIGNOFF OPEN for the primitives (the rows of phase 2 only), and 1034 tests. Two ``idle`` runs of the characterisation (ff_cold, both VIN ends) ran beside it for its first 35 minutes, so its figures are those of a shared machine; the regulator's benches took 3298 s against 2211 s at commit 1ab4ffe, and a run with the machine to itself was not made. The two-core run was not made again with the 4 um bleed.
+
+At commit 8722979, where ``idle`` runs 192 cycles and the row iq_hot adds a fifth ``idle`` run, CI took 3323 s on 8 cores, within its limit of 60 minutes, and passed: SIGNOFF OPEN for the regulator (iq_hot) and the primitives (the rows of phase 2), SIGNOFF PASS for the comparator and the controller, and 1049 tests in 531 s. The regulator's benches took 2476 s, its drc 892 s beside them and the fault's run 741 s. Five ``idle`` runs of the crossings ran beside it at the lowest priority (nice 19). CI with the fault stays past the 45 minutes set for it (``miss:ci_fault_eight_cores``), and the two-core run was not made.
 
 On two cores CI took 8050 s at commit f50ed1b, against 60 minutes. The regulator's sign-off took 7315 s alone on both cores, its drc 757 s beside the benches, and then the tests (392 s, 995 passed and one expected failure), the comparator's sign-off (606 s), the primitives' (284 s) and the controller's (228 s) ran side by side. Every configuration but the primitives' passed. The primitives' ended in SIGNOFF OPEN with only the rows of the pnp array and the resistor ladder open, which are listed until phase 2 builds them. The regulator's 1760 bench cycles and the fault's 98 need at least 118 minutes on two cores at 7.6 s a cycle, so CI on two cores cannot end within 60 minutes until a cycle is about 2.3 times cheaper or the benches run fewer cycles for the same windows. The measured step sizes failed the agreement rule (section 5.6), and the levers not yet tried are one start-up a corner that the three schedules follow in turn, and a smaller transistor count in the extracted netlist, in which the controller's 1286 transistors are 82% of the 1566. ``miss:ci_two_cores`` holds the figure.

@@ -84,7 +84,7 @@ DC current cannot choose the rest. The study carries a cycle-level loop model (`
 
 The figures are computed as the benches compute them (``tahlib/sizing/figures.py``): a cycle's mean over one whole clock period from the release, ``settle_cycles`` as the first cycle after which the 8-cycle running mean stays within 40 mV of VREF, ``error_mv`` and ``ripple_mv`` over cycles 64 to 96, ``droop_1ma_mv`` over 48 to 64, ``undershoot_mv`` over 88 to 104, and the idle error over 64 to 96. A VREG below -0.3 V fails the run.
 
-iq is the mean VIN current over the idle window, 64 to 96: the array's VIN current (which carries the bleed and the units' leakage), the gate charge of the switches that toggle (one gate charge from ngspice for every two toggles), the comparator's current and the controller's current at the case's corner and clock. The controller's and comparator's currents come from transistor-level runs (section 6).
+iq is the mean VIN current over the idle window, 64 to 96: the array's VIN current (which carries the bleed and the units' leakage), the gate charge of the switches that toggle (one gate charge from ngspice for every two toggles), the comparator's current and the controller's current at the case's corner and clock. The controller's and comparator's currents come from transistor-level runs (section 6). The regulator's ``idle`` bench takes iq over whole periods of the no-load limit cycle instead (regulator datasheet, section 4.1), so the model's window can read a pulse more or less than the bench.
 
 4 Grid and acceptance
 =====================

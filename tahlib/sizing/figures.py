@@ -135,9 +135,9 @@ def current_ua(time, current, release, period, first=64, last=96):
 # Steady current of a limit cycle
 # ------------------------------------------------------------------------------
 # A no-load limit cycle need not repeat exactly: at ss_cold the extracted
-# regulator comes back within 0.44 mV every 24 cycles and never exactly.  The
-# VREG tolerance of 1 mV is charge that moves the mean current over two such
-# periods by about 0.02 uA on 100 pF.
+# regulator comes back within 0.44 mV every 24 cycles, and not exactly within
+# 192 cycles.  The VREG tolerance of 1 mV is charge that moves the mean current
+# over two such periods by about 0.02 uA on 100 pF.
 def _repeats(means, tolerance, first, length):
     """Cycles first to first + length repeat the next length cycles."""
     return bool(np.all(np.abs(means[first:first + length] - means[first + length:first + 2 * length]) <= tolerance))
