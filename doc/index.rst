@@ -85,6 +85,7 @@ The pending list holds the open items below for the regulator, each with its fig
 Row                                    Reason
 =====================================  ==================================================================
 ldo:spec:iq_hot                        binding row: 60.30 uA at ff, 100 C and VIN 1.98 V against 60 uA
+crossing:ldo:slow_passives             idle finds no period of the no-load limit cycle there, so no row is judged
 miss:ldo_ripple                        stretch row: 117.5 mV at ff_cold against 60 mV
 miss:ldo_ripple_slow_clock             stretch row: 183.1 mV at 100 kHz against 60 mV
 miss:ldo_undershoot                    stretch row: 1091 mV at ff_cold against 300 mV

@@ -251,11 +251,24 @@ At 0.5 mA the loop's mean sits 83 to 90 mV under VREF at the slower clocks, outs
 4.5 Crossings
 -------------
 
-``make crossings`` runs the regulator's shortest bench, ``idle``, at the five crossings of the specification's ranges through ``signoff/crossings/ldo_crossings.toml``, whose rows repeat the limits of iq, startup_no_load and idle_error at each crossing's own VIN. The figures of ``signoff run signoff/crossings/ldo_crossings.toml`` at commit 1ceb209, with only documents changed in the tree, are listed below.
+``make crossings`` runs the regulator's shortest bench, ``idle``, at the five crossings of the specification's ranges through ``signoff/crossings/ldo_crossings.toml``, whose rows repeat the limits of iq, startup_no_load and idle_error at each crossing's own VIN.
+
+``signoff run signoff/crossings/ldo_crossings.toml`` at commit 6d8c2ae, with ``idle`` of 192 cycles and iq over whole periods, ends in SIGNOFF FAIL. At slow_passives (ss at 1.62 V and 27 C with res and cap low) the no-load limit cycle alternates between two patterns, and its cycle means repeat with no period of up to 84 cycles (the nearest, 62 cycles, within 11.6 mV), so ``post.py`` finds no whole period and fails the run, and none of the crossing's three rows is judged there. It is listed as ``crossing:ldo:slow_passives``. Over cycles 24 to 192 the VIN current there averages 56.73 uA, and from the same waveform VREG settles in 24 cycles with an idle error of -6.26 mV. The other four crossings meet every row, and their figures are listed below.
+
+=============  ===============  =============  =============  ==============
+Crossing       startup_no_load  iq (uA)        Period         idle_error (mV)
+=============  ===============  =============  =============  ==============
+slow_cold      25               49.32          18             2.26
+fast_hot_low   22               49.74          5              0.15
+fast_hot_high  22               52.85          10             18.29
+fast_passives  22               45.99          26             23.30
+=============  ===============  =============  =============  ==============
+
+The table below is that of the run at commit 1ceb209, whose ``idle`` ran 96 cycles and took iq over cycles 64 to 96. Every row held at every crossing then, and that run ended in SIGNOFF PASS.
 
 .. include:: tables/ldo_crossings_figures.rst
 
-Every row holds at every crossing, and the run ends in SIGNOFF PASS. With no load VREG settles in 22 to 25 cycles. That run's ``idle`` ran 96 cycles and took iq over cycles 64 to 96, and the crossings have not been run again with the bench of 192 cycles. iq was highest at slow_passives (57.12 uA, ss at 1.62 V and 27 C with res and cap low), where the low-res bleed draws most. The idle error is largest at fast_passives (23.3 mV, ff at 1.98 V and 27 C with res and cap high), where a unit's step is large and the high-res bleed brings VREG down most slowly. The five runs took 47 minutes of wall time beside the sign-off run and other runs.
+With no load VREG settled in 22 to 25 cycles. iq was highest at slow_passives (57.12 uA), where the low-res bleed draws most. The idle error is largest at fast_passives (23.3 mV, ff at 1.98 V and 27 C with res and cap high), where a unit's step is large and the high-res bleed brings VREG down most slowly.
 
 The crossings pair each process with one resistor corner. ``idle`` was also run on the same extracted netlist at ss and at ff, each at 100 C and VIN 1.98 V with res and cap low, through a configuration that is not kept (``signoff sim`` with two such corners, at commit 1ceb209). It settled in 23 and 21 cycles with idle errors of 25.6 and 7.5 mV, and iq over cycles 64 to 96 was 57.76 and 59.84 uA. Over whole periods of the limit cycle the fast point draws 60.30 uA, so iq misses the row there (section 4.2): with res low the bleed alone draws about 48 uA, and the controller draws most at 100 C and 1.98 V. The sizing study's grid, whose misses are listed as ``miss:ldo_sizing_grid_bleed``, puts iq past the row at other points of this kind (power array sizing datasheet, section 12).
 
