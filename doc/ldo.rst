@@ -285,11 +285,11 @@ The figures of ``load`` at 10 MHz are listed below.
 
 .. include:: tables/ldo_characterise_load_10mhz.rst
 
-The figures of ``idle`` at 10 MHz are listed below.
+The figures of ``idle`` at 10 MHz are listed below. They are those of its command run again at commit 72e42f5, where ``idle`` runs 192 cycles and takes iq over whole periods. The row iq_hot adds a run at 100 C to every corner and VIN end of that command, and those eight runs were stopped unfinished, so the table holds the nominal points only.
 
 .. include:: tables/ldo_characterise_idle_10mhz.rst
 
-Every binding row's limit holds at both VIN ends. With no load VREG settles in 20 to 27 cycles at every corner and VIN end, with idle errors of -2.2 to 8.3 mV, and iq over cycles 64 to 96, as the bench then took it, is 43.2 to 59.7 uA, the most at ff_cold and 1.98 V, where the low-res bleed draws most. At VIN 1.98 V each unit carries more current, so the ripple at 0.5 mA rises to 69 to 142 mV, the error at 0.5 mA reaches 18.56 mV (tt) and the droop at 1 mA 13.10 mV (ff_cold).
+Every binding row's limit holds at both VIN ends. With no load VREG settles in 20 to 27 cycles at every corner and VIN end, with idle errors of -2.2 to 8.3 mV, and iq is 43.9 to 58.7 uA, the most at ff_cold and 1.98 V, where the low-res bleed draws most. At VIN 1.98 V each unit carries more current, so the ripple at 0.5 mA rises to 69 to 142 mV, the error at 0.5 mA reaches 18.56 mV (tt) and the droop at 1 mA 13.10 mV (ff_cold).
 
 The 24 runs at 1 MHz were made on the regulator with its earlier bleed of 25 um and have not been run again with the 4 um bleed. They took 59 minutes on six cores, started at commit cd62dc2 with this datasheet's edits uncommitted, and their tables were written at commit 1ab4ffe, which changed no design file. Regulation is specified at 10 MHz, and ``signoff sim`` exits 1 at 1 MHz because figures there pass the 10 MHz rows' limits. The figures of ``reg`` at 1 MHz are listed below.
 
